@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIG := signoff/towpath.toml
+
+.PHONY: all tables cosim sim plots test signoff clean
+
+all: cosim
+
+tables:
+	$(PYTHON) scripts/gmid_sweep.py
+
+cosim:
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	# vlnggen names the library after its first .v argument, so the wrapper is linked in under that suffix
+	ln -s ../../rtl/sar_cosim.sv build/cosim/sar_cosim.v
+	cd build/cosim && ngspice vlnggen -- --top-module sar_cosim ../../rtl/sar_search.sv sar_cosim.v < /dev/null
+	test -f build/cosim/sar_cosim.so
+
+sim: cosim
+	signoff sim $(CONFIG) channel --corner tt --samples 0
+
+# Plots need matplotlib, which CI doesn't install. RUN="..." names the runs' origin in the captions.
+plots: cosim
+	$(PYTHON) scripts/plots.py -j 2 $(if $(RUN),--run "$(RUN)")
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "PENDING (signoff/pending)"; cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -175,6 +175,19 @@ let zeta = real(coeff_a/(2*sqrt(coeff_b)))
 let pair_mhz = real(1/(2*pi*sqrt(coeff_b)))/1e6
 wrdata pair.txt h
 print pair_mhz zeta
+
+* R2 RETURN
+* The return must stay well below R2 from DC to above the pair, or the booster gain rises
+* below the decoupling corner and the pair gains a slow doublet.
+ac dec 10 1k 1g
+let return_ratio = abs(v(xtia_pair.return))/abs(v(xtia_pair.gate) - v(xtia_pair.return))
+meas ac return_ratio_max max return_ratio from=1k to=200meg
+let booster_gain = abs(v(xtia_pair.gate)/v(in_pair))
+meas ac return_ratio_1khz find return_ratio at=1k
+meas ac booster_1khz find booster_gain at=1k
+meas ac booster_1mhz find booster_gain at=1meg
+let booster_dc_over_band = booster_1khz/booster_1mhz
+print return_ratio_1khz return_ratio_max booster_1khz booster_1mhz booster_dc_over_band
 .endc
 
 .end

@@ -9,9 +9,9 @@ XTAIL source ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=254 l=2 ad=73.66 as=73.
 * FOLDED LOADS
 XPL left pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=117.3 l=2 ad=34.02 as=34.02 pd=235.18 ps=235.18 ; gm/ID 6.5 at L 2, 130 uA
 XPR right pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=99.2 l=2 ad=28.77 as=28.77 pd=199.58 ps=199.58 ; gm/ID 6.5 at L 2, 110 uA
-XRDL left vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kOhm keeps the input-side drain quiet, about 0.65 V
+XRDL left vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kOhm keeps the input-side drain quiet, about 0.8 V
 XRDR right vss vss sky130_fd_pr__res_high_po_0p35 l=119.6 ; 120 kOhm sets the open-loop gain
-XCC right vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF dominant pole, crossover near 80 MHz
+XCC right vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF dominant pole, crossover near 65 MHz at tt
 * The input-side drain is held down at high frequency, because its gain multiplies the
 * gate-drain capacitance that tia_out sees.
 XCL left vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF

@@ -7,10 +7,10 @@ XM2 gate in vss vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.5 ad=72.5 as=72.5 pd=5
 
 * SOURCES AND LOAD
 XI1 in nbias sink vss sky130_fd_pr__nfet_01v8 w=60 l=4 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; gm/ID 7 at L 4, 140 uA, low gm for noise
-XRI1 sink vss vss sky130_fd_pr__res_high_po_0p69 l=1.157 ; one unit, 150 mV
-XIP feed pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=198.3 l=2 ad=57.51 as=57.51 pd=397.18 ps=397.18 ; gm/ID 6.5 at L 2, 215 uA, low gm for noise, centres the trim codes
-XIPC tia_out pcasc feed feed sky130_fd_pr__pfet_01v8_lvt w=57 l=0.5 ad=16.53 as=16.53 pd=114.58 ps=114.58 ; gm/ID 7 at L 0.5, 220 uA cascode in its own n-well, small drain at tia_out
-XIB gate pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=0.5 ad=60.9 as=60.9 pd=420.58 ps=420.58 ; gm/ID 10 at L 0.5, 300 uA, 0.27 V at ss_cold
+XRI1 sink vss vss sky130_fd_pr__res_high_po_5p73 l=17.6 ; 1.07 kOhm, 150 mV, wide for matching
+XIP feed pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=408.3 l=4 ad=118.41 as=118.41 pd=817.18 ps=817.18 ; gm/ID 6.5 at L 4, 215 uA, low gm for noise, long for matching, centres the trim codes
+XIPC tia_out pcasc feed feed sky130_fd_pr__pfet_01v8_lvt w=57 l=0.5 ad=16.53 as=16.53 pd=114.58 ps=114.58 ; gm/ID 7 at L 0.5, 215 uA cascode in its own n-well, small drain at tia_out
+XIB gate pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=210 l=0.5 ad=60.9 as=60.9 pd=420.58 ps=420.58 ; gm/ID 10 at L 0.5, 300 uA, about 0.3 V of Vsd at ss_cold
 XRL tia_out vss vss sky130_fd_pr__res_high_po_0p69 l=15.87 ; 8 kOhm sets the transimpedance with margin at ff_cold
 
 * BOOSTER LOAD
@@ -25,8 +25,8 @@ XM2R stack stack vss vss sky130_fd_pr__nfet_01v8_lvt w=8.33 l=0.5 ad=2.42 as=2.4
 XMD shift shift replica replica sky130_fd_pr__pfet_01v8_lvt w=4.84 l=0.35 ad=1.4 as=1.4 pd=10.26 ps=10.26 ; gm/ID 12 at L 0.35, 5 uA, matches XMF
 XIK shift nbias shift_source vss sky130_fd_pr__nfet_01v8 w=2.16 l=4 ad=0.63 as=0.63 pd=4.9 ps=4.9 ; nbias density, 5 uA
 XRIK shift_source vss vss sky130_fd_pr__res_high_po_0p35 l=29.2 ; 30 kOhm, 150 mV
-XRF shift filtered vss sky130_fd_pr__res_high_po_0p35 l=100 ; 100 kOhm filters the replica noise
-XCF filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.9 pF, corner near 800 kHz
+XRF shift filtered vss sky130_fd_pr__res_high_po_0p35 l=29.2 ; 30 kOhm filters the replica noise
+XCF filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.9 pF, 57 ns for start-up
 
 * RETURN BUFFER
 * A flipped follower holds the R2 return well below R2 from DC upward, because a plain

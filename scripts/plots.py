@@ -169,7 +169,7 @@ def plot_transimpedance(label, jobs):
         values = figures(folder)
         at_1mhz = printed(values, "tz_1mhz_dbohm", folder)
         waveform = read(sweep("ac", corner, "ac.control", "ac.txt"), required=("tz_ohm",), scale="frequency")
-        frequency, magnitude = waveform.time, waveform["tz_ohm"]
+        frequency, magnitude = waveform["frequency"], waveform["tz_ohm"]
         decibels = [20 * math.log10(value) for value in magnitude]
 
         # The sweep reruns the bench's netlist, so it must agree with the bench's figure at 1 MHz
@@ -223,7 +223,7 @@ def plot_noise(label, jobs):
     values = figures(folder)
     waveform = read(sweep("noise", "tt", "noise.control", "noise.txt"),
                     required=("onoise_spectrum",), scale="frequency")
-    frequency, density = waveform.time, waveform["onoise_spectrum"]
+    frequency, density = waveform["frequency"], waveform["onoise_spectrum"]
     onoise_mv = printed(values, "onoise_mv", folder)
 
     # The spectrum is the bench's own analysis, so its integral must give the bench's total

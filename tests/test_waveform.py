@@ -53,3 +53,27 @@ def test_header_must_start_with_time(tmp_path):
     path.write_text("0 1\n1e-9 1\n")
     with pytest.raises(WaveformError, match="first line must name the columns"):
         read(path)
+
+
+def test_reads_a_frequency_sweep(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(
+        " frequency         tz_ohm           \n"
+        " 1.0000000000e+03  1.0337555641e+04 \n"
+        " 1.1220184543e+03  1.0337555611e+04 \n"
+    )
+    waveform = read(path, required=("tz_ohm",), scale="frequency")
+    assert waveform.time == [1e3, 1.1220184543e3]
+    assert waveform["tz_ohm"] == [1.0337555641e4, 1.0337555611e4]
+
+
+def test_wrong_scale_fails(tmp_path):
+    sweep = tmp_path / "ac.txt"
+    sweep.write_text("frequency tz_ohm\n1e3 1e4\n2e3 1e4\n")
+    with pytest.raises(WaveformError, match="starting with time"):
+        read(sweep)
+
+    transient = tmp_path / "pulse.txt"
+    transient.write_text("time v(out)\n0 1\n1e-9 1\n")
+    with pytest.raises(WaveformError, match="starting with frequency"):
+        read(transient, scale="frequency")

@@ -29,7 +29,7 @@ class Waveform:
             ) from None
 
 
-def read(path, required=()):
+def read(path, required=(), scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -42,8 +42,8 @@ def read(path, required=()):
     if not lines or not lines[0].strip():
         raise WaveformError(f"{path}: empty waveform file")
     names = [name.lower() for name in lines[0].split()]
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first line must name the columns, starting with time (wr_vecnames)")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first line must name the columns, starting with {scale} (wr_vecnames)")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path}: repeated column name in {' '.join(names)}")
 
@@ -71,7 +71,7 @@ def read(path, required=()):
     for index in range(1, len(time)):
         if time[index] < time[index - 1]:
             raise WaveformError(
-                f"{path}: time runs backwards at line {index + 2} (one analysis a file, wr_singlescale)"
+                f"{path}: {scale} runs backwards at line {index + 2} (one analysis a file, wr_singlescale)"
             )
 
     waveform = Waveform(path, names, columns)

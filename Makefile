@@ -1,9 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/towpath.toml
 
-.PHONY: all tables cosim sim plots test signoff clean
+.PHONY: all deps tables cosim sim plots results test clean
 
 all: cosim
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 tables:
 	$(PYTHON) scripts/gmid_sweep.py
@@ -23,10 +26,13 @@ sim: cosim
 plots: cosim
 	$(PYTHON) scripts/plots.py -j 2 $(if $(RUN),--run "$(RUN)")
 
-test: all
+# Prints the specification table by corner from the last signoff run
+results:
+	$(PYTHON) scripts/results_table.py
+
+test: deps all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "PENDING (signoff/pending)"; cat signoff/pending
+	signoff run $(CONFIG); status=$$?; echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build spec

@@ -112,7 +112,7 @@ let input_drain_v = v(xpost_loop.left)
 let vds_i1_margin_mv = 1e3*(v(in_loop) - 0.4)
 let vsd_booster_margin_mv = 1e3*(supply - v(xtia_loop.gate) - 0.2)
 let vsd_return_margin_mv = 1e3*(supply - v(xtia_loop.return) - 0.2)
-let vds_m1_margin_mv = 1e3*(v(tia_loop) + 0.145 - v(in_loop) - 0.13)
+let vds_m1_margin_mv = 1e3*(v(tia_loop) - v(in_loop) - 0.13)
 let vsd_ip_margin_mv = 1e3*(supply - v(xtia_loop.feed) - 0.3)
 let vsd_ip_cascode_margin_mv = 1e3*(v(xtia_loop.feed) - v(tia_loop) - 0.145 - 0.2)
 let vds_tail_margin_mv = 1e3*(v(xpost_loop.source) - 0.1)

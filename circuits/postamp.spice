@@ -17,7 +17,9 @@ XCC right vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF dominant pole, cross
 XCL left vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 
 * OUTPUT FOLLOWER
-XMF vss right out out sky130_fd_pr__pfet_01v8_lvt w=145 l=0.35 ad=42.05 as=42.05 pd=290.58 ps=290.58 ; gm/ID 12 at L 0.35, 150 uA, own n-well
+* The follower is long enough to keep a Vsg near 0.25 V at ff, 1.62 V and 125 C, so XPR keeps its Vsd
+* during a pulse. At L 0.35 its Vsg fell to 40 mV there and a 20 uA pulse lost 14 % of its step.
+XMF vss right out out sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 ; gm/ID 10 at L 0.5, 150 uA, own n-well
 XIF out pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 ; pweak density, 150 uA
 
 * FEEDBACK

@@ -1,0 +1,80 @@
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "towpath.limits.toml"
+VALUES = ROOT / "build" / "signoff" / "towpath" / "spec" / "values.csv"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}{unit}"
+    elif "max" in row:
+        text = f"at most {row['max']:g}{unit}"
+    else:
+        text = "no limit"
+    return text + (", stretch" if row.get("stretch") else "")
+
+
+def worst(row, values):
+    # A row with a limit shows its value nearest to failing, and a row without one shows its range
+    if "max" in row and "min" in row:
+        middle = (row["max"] + row["min"]) / 2
+        return [max(values, key=lambda value: abs(value - middle))]
+    if "max" in row:
+        return [max(values)]
+    if "min" in row:
+        return [min(values)]
+    return sorted(set([min(values), max(values)]))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print the specification rows of a signoff run as a table by corner")
+    parser.add_argument("values", nargs="?", default=str(VALUES), help="values.csv of a signoff run")
+    arguments = parser.parse_args()
+
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    try:
+        with open(arguments.values, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        sys.exit(f"results_table: {error}")
+
+    found = defaultdict(lambda: defaultdict(list))
+    measured = {record["row"] for record in records}
+    for record in records:
+        corner = record["where"].split()[0].rstrip(",")
+        if corner not in corners:
+            sys.exit(f"results_table: unknown corner in {record}")
+        try:
+            found[record["row"]][corner].append(float(record["value"]))
+        except ValueError:
+            sys.exit(f"results_table: unparsed value in {record}")
+
+    print("| Row | Limit | " + " | ".join(corners) + " |")
+    print("|---|---|" + "---|" * len(corners))
+    for row in limits["spec"]:
+        cells = []
+        for corner in corners:
+            values = found[row["name"]].get(corner)
+            if values:
+                cells.append(" to ".join(f"{value:.4g}" for value in worst(row, values)))
+            elif row["name"] not in measured:
+                cells.append("not built")
+            elif corner not in row.get("corners", [corner]) or "samples" in row:
+                cells.append("tt only")
+            else:
+                cells.append("no value")
+        print(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + " |")
+
+
+if __name__ == "__main__":
+    main()

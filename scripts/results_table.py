@@ -49,7 +49,6 @@ def main():
         sys.exit(f"results_table: {error}")
 
     found = defaultdict(lambda: defaultdict(list))
-    measured = {record["row"] for record in records}
     for record in records:
         corner = record["where"].split()[0].rstrip(",")
         if corner not in corners:
@@ -64,10 +63,10 @@ def main():
     for row in limits["spec"]:
         cells = []
         for corner in corners:
-            values = found[row["name"]].get(corner)
+            values = found.get(row["name"], {}).get(corner)
             if values:
                 cells.append(" to ".join(f"{value:.4g}" for value in worst(row, values)))
-            elif row["name"] not in measured:
+            elif row["name"] not in found:
                 cells.append("not built")
             elif corner not in row.get("corners", [corner]) or "samples" in row:
                 cells.append("tt only")

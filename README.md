@@ -66,7 +66,7 @@ Two commands do all the set-up on a fresh machine with ngspice (with XSPICE and 
 | `make sim` | builds the search logic for d_cosim and runs the whole channel at tt (power-up, calibration, a 20 uA pulse) |
 | `make test` | installs the Python test packages, runs the measurement tests, then `signoff run signoff/towpath.toml`, and prints signoff/pending |
 
-`make results` prints the table above from the last run, `make plots` redraws doc/img (it needs matplotlib), and `make tables` sweeps the kit devices again into the gm/ID tables in tables/gmid. CI runs `bash .ci/run`, which installs the apt and pip packages that it uses and then calls `make test`.
+`make results` prints the table above from the last run, `make plots` redraws doc/img (it needs matplotlib), and `make tables` sweeps the kit devices again into the gm/ID tables in tables/gmid. CI runs `bash .ci/run`, which installs the apt packages that it uses and calls `make test`, which installs the pip packages.
 
 ## Files
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-We track here every finding of the plan's design review and of the second reading of the plan, with the fix taken in the circuits, the run that covers it and its state. CI is the ``signoff run`` named in the README. "Crossing" is the ff process at 1.62 V and 125 C with res and cap low, run as ``signoff sim signoff/towpath.toml BENCH --corner ff_cold --at vdd=1.62 --at temp=125 --samples 0`` on commit 9283a03, outside CI.
+We track here every finding of the plan's design review and of the second reading of the plan, with the fix taken in the circuits, the run that covers it and its state. CI is the ``signoff run`` named in the README. "Crossing" is the ff process at 1.62 V and 125 C with res and cap low, run as ``signoff sim signoff/towpath.toml BENCH --corner ff_cold --at vdd=1.62 --at temp=125 --samples 0`` on commit 9283a03, outside CI. Figures in the failing-case column are the reviewers' estimates for the plan. Figures in the state column come from the CI run, or from the crossing where they name it.
 
 Findings of the first round
 ---------------------------
@@ -33,7 +33,7 @@ Findings of the first round
      - serious
      - post-amplifier in non-inverting resistive feedback, every level referred to ground
      - channel at every corner (CI), channel at the crossing
-     - run and reported. Final codes 7.5 to 54.5 at the corners and 37.5 to 43.5 at the crossing, baseline error at most 3.61 mV at the corners and 0.81 mV at the crossing. The crossing showed a compressed 20 uA pulse (77.58 dBohm), fixed in the follower (see the design notes), and now gives 78.93 dBohm
+     - run and reported. Final codes 7.5 to 54.5 at the corners and 37.5 to 43.5 at the crossing, baseline error at most 3.61 mV at the corners and 0.81 mV at the crossing. The crossing showed a compressed 20 uA pulse (77.58 dBohm on commit a3c70d2), fixed in the follower (see the design notes), and now gives 78.93 dBohm
    * - 4
      - the open-loop pair compresses the 20 uA pulse at ff_cold to 77.1 to 78.1 dBohm
      - serious
@@ -137,7 +137,7 @@ Findings of the follow-up reading
      - not a fault
      - none needed
      - CI time
-     - reported. 40 channel runs, about 20 s each on one thread at tt and ss_cold (two runs with -j 1 took 40.4 s and 41.2 s on commit a3c70d2). A whole signoff run took 2 min 48 s with 6 workers
+     - reported. 40 channel runs, about 20 s each on one thread at tt and ss_cold (two runs with -j 1 took 40.4 s and 41.2 s on commit a3c70d2). A whole `signoff run` with 6 workers took 2 min 48 s on the circuits of commit 9283a03, and the whole CI run 2 min 21 s
    * - 19
      - ss_hot has the highest transimpedance and temperature, so noise and quantisation peak there
      - minor

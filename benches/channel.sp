@@ -7,7 +7,7 @@ towpath-sipm channel: power-up, calibration by the search logic, then a 20 uA pu
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Iref 0 iref 20u
 Riref iref 0 1Meg
-Vref vref_source 0 1.15
+Vref vref_source 0 1.1
 Rvref vref_source vref 1k
 
 * SIPM AND LOAD

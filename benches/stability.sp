@@ -1,61 +1,28 @@
 towpath-sipm stability and headroom at the calibrated code
 .include $ROOT/circuits/channel.spice
+.include $ROOT/benches/fixture.spice
 
 .param idark=0
 .param code=0
 .param half=0
 .param vhold=0.8
+.param tap_load=1e-18
 
 * CHANNEL
+* The closed channel finds the calibrated code, as in the other benches
 xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel
 Vdd vdd 0 {vdd}
 Cload out 0 1p
-
-* SIPM
-Cdet in 0 30p
-Idark 0 in {idark}
 Isipm 0 sipm dc 0 ac 1
-Vsipm sipm in 0
-
-* REFERENCES
-Iiref 0 iref 20u
-Riref iref 0 1meg
-Vvref vref_source 0 1.15
-Cvref vref_source 0 100n
-Rvref vref_source vref 1k
-
-* CODE PINS
-Vcode5 code5_source 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-Vcode4 code4_source 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vcode3 code3_source 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-Vcode2 code2_source 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-Vcode1 code1_source 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-Vcode0 code0_source 0 {vdd*(code - 2*floor(code/2))}
-Vhalf half_source 0 {vdd*half}
-Rcode5 code5_source code5 100
-Rcode4 code4_source code4 100
-Rcode3 code3_source code3 100
-Rcode2 code2_source code2 100
-Rcode1 code1_source code1 100
-Rcode0 code0_source code0 100
-Rhalf half_source half 100
-Vstrobe strobe_source 0 0
-Rstrobe strobe_source strobe 100
 
 * LOOP FIXTURE
-* A copy of the core wiring with the post-amplifier loop opened by a probe between the divider
-* tap and the pair's inverting gate, loaded like the channel (DAC, comparator, 1 pF). The probe
-* carries no DC, so the fixture's operating point is the channel's.
-xbias_loop vdd 0 iref_loop dac_ref_loop nbias_loop pbias_loop pcasc_loop pweak_loop ntail_loop bias
-xtia_loop vdd 0 in_loop tia_loop nbias_loop pbias_loop pcasc_loop pweak_loop tia
-xpost_loop vdd 0 tia_loop inn_loop fb_loop out_loop pbias_loop pweak_loop ntail_loop postamp
+* The post-amplifier loop opened by a probe between the divider tap and the pair's inverting gate,
+* loaded like the channel. The probe carries no DC, so the operating point is the channel's.
+* tap_load adds routing capacitance on the tap for the margin run.
+xloop vdd 0 in_loop out_loop iref_loop vref code5 code4 code3 code2 code1 code0 half strobe cmp_loop tia_loop inn_loop fb_loop channel_open
 Vprobe inn_loop fb_loop 0 ac 1
 Iprobe 0 inn_loop 0 ac 0
-cw_in_loop in_loop 0 100f
-cw_tia_out_loop tia_loop 0 30f
-cw_out_loop out_loop 0 30f
-xdac_loop vdd 0 code5 code4 code3 code2 code1 code0 half tia_loop dac_ref_loop dac
-xcomparator_loop vdd 0 out_loop vref strobe compare_loop comparator
+Ctap fb_loop 0 {tap_load}
 Cload_loop out_loop 0 1p
 Cdet_loop in_loop 0 30p
 Idark_loop 0 in_loop {idark}
@@ -63,13 +30,11 @@ Iiref_loop 0 iref_loop 20u
 Riref_loop iref_loop 0 1meg
 
 * PAIR FIXTURE
-* The TIA alone with its output held at the calibrated level, so the current through the
-* holding source is the regulated common-gate transfer without the output pole.
-xbias_pair vdd 0 iref_pair dac_ref_pair nbias_pair pbias_pair pcasc_pair pweak_pair ntail_pair bias
-xtia_pair vdd 0 in_pair hold_pair nbias_pair pbias_pair pcasc_pair pweak_pair tia
-xdac_pair vdd 0 code5 code4 code3 code2 code1 code0 half hold_pair dac_ref_pair dac
+* The channel with tia_out held at the calibrated level, so the current through the holding
+* source is the regulated common-gate transfer without the output pole.
+xpair vdd 0 in_pair out_pair iref_pair vref code5 code4 code3 code2 code1 code0 half strobe cmp_pair hold_pair fb_pair fb_pair channel_open
 Vhold hold_pair 0 {vhold}
-cw_in_pair in_pair 0 100f
+Cload_pair out_pair 0 1p
 Cdet_pair in_pair 0 30p
 Idark_pair 0 in_pair {idark}
 Isipm_pair 0 sipm_pair dc 0 ac 1
@@ -80,22 +45,7 @@ Riref_pair iref_pair 0 1meg
 .control
 set num_threads=1
 
-* CALIBRATED CODE
-set code = 0
-foreach trial 32 16 8 4 2 1
-  let attempt = $code + $trial
-  set attempt = "$&attempt"
-  alterparam code = $attempt
-  reset
-  op
-  if v(out) < v(vref)
-    set code = $attempt
-  end
-end
-alterparam code = $code
-alterparam half = 1
-reset
-echo "code = $code"
+.include $ROOT/benches/trim.control
 
 * HEADROOM
 op
@@ -104,23 +54,23 @@ let iref_v = v(iref)
 let out_v = v(out_loop)
 let tia_out_v = v(tia_loop)
 let in_v = v(in_loop)
-let gate_v = v(xtia_loop.gate)
-let return_v = v(xtia_loop.return)
-let source_v = v(xpost_loop.source)
-let follower_gate_v = v(xpost_loop.right)
-let input_drain_v = v(xpost_loop.left)
+let gate_v = v(xloop.xcore.xtia.gate)
+let return_v = v(xloop.xcore.xtia.return)
+let source_v = v(xloop.xcore.xpost.source)
+let follower_gate_v = v(xloop.xcore.xpost.right)
+let input_drain_v = v(xloop.xcore.xpost.left)
 let vds_i1_margin_mv = 1e3*(v(in_loop) - 0.4)
-let vsd_booster_margin_mv = 1e3*(supply - v(xtia_loop.gate) - 0.2)
-let vsd_return_margin_mv = 1e3*(supply - v(xtia_loop.return) - 0.2)
+let vsd_booster_margin_mv = 1e3*(supply - v(xloop.xcore.xtia.gate) - 0.2)
+let vsd_return_margin_mv = 1e3*(supply - v(xloop.xcore.xtia.return) - 0.2)
 let vds_m1_margin_mv = 1e3*(v(tia_loop) - v(in_loop) - 0.13)
-let vsd_ip_margin_mv = 1e3*(supply - v(xtia_loop.feed) - 0.3)
-let vsd_ip_cascode_margin_mv = 1e3*(v(xtia_loop.feed) - v(tia_loop) - 0.145 - 0.2)
-let vds_tail_margin_mv = 1e3*(v(xpost_loop.source) - 0.1)
-let vds_pair_margin_mv = 1e3*(v(xpost_loop.right) - v(xpost_loop.source) - 0.1)
-let vds_input_pair_margin_mv = 1e3*(v(xpost_loop.left) - v(xpost_loop.source) - 0.1)
-let vsd_fold_margin_mv = 1e3*(supply - v(xpost_loop.right) - 0.2)
+let vsd_ip_margin_mv = 1e3*(supply - v(xloop.xcore.xtia.feed) - 0.3)
+let vsd_ip_cascode_margin_mv = 1e3*(v(xloop.xcore.xtia.feed) - v(tia_loop) - 0.145 - 0.2)
+let vds_tail_margin_mv = 1e3*(v(xloop.xcore.xpost.source) - 0.1)
+let vds_pair_margin_mv = 1e3*(v(xloop.xcore.xpost.right) - v(xloop.xcore.xpost.source) - 0.1)
+let vds_input_pair_margin_mv = 1e3*(v(xloop.xcore.xpost.left) - v(xloop.xcore.xpost.source) - 0.1)
+let vsd_fold_margin_mv = 1e3*(supply - v(xloop.xcore.xpost.right) - 0.2)
 let vsd_follower_source_margin_mv = 1e3*(supply - v(out_loop) - 0.21 - 0.2)
-let r2_offset_mv = 1e3*(v(xtia_loop.return) - v(xtia_loop.gate))
+let r2_offset_mv = 1e3*(v(xloop.xcore.xtia.return) - v(xloop.xcore.xtia.gate))
 print iref_v out_v tia_out_v in_v gate_v return_v source_v follower_gate_v input_drain_v
 print vds_i1_margin_mv vsd_booster_margin_mv vsd_return_margin_mv vds_m1_margin_mv
 print vsd_ip_margin_mv vsd_ip_cascode_margin_mv vds_tail_margin_mv vds_pair_margin_mv
@@ -180,9 +130,9 @@ print pair_mhz zeta
 * The return must stay well below R2 from DC to above the pair, or the booster gain rises
 * below the decoupling corner and the pair gains a slow doublet.
 ac dec 10 1k 1g
-let return_ratio = abs(v(xtia_pair.return))/abs(v(xtia_pair.gate) - v(xtia_pair.return))
+let return_ratio = abs(v(xpair.xcore.xtia.return))/abs(v(xpair.xcore.xtia.gate) - v(xpair.xcore.xtia.return))
 meas ac return_ratio_max max return_ratio from=1k to=200meg
-let booster_gain = abs(v(xtia_pair.gate)/v(in_pair))
+let booster_gain = abs(v(xpair.xcore.xtia.gate)/v(in_pair))
 meas ac return_ratio_1khz find return_ratio at=1k
 meas ac booster_1khz find booster_gain at=1k
 meas ac booster_1mhz find booster_gain at=1meg

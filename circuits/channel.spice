@@ -3,10 +3,13 @@
 .include dac.spice
 .include comparator.spice
 
-.subckt channel vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp
+* CHANNEL WITH THE POST-AMPLIFIER LOOP OPEN
+* inn and fb are joined only in channel below, so the stability bench can break the loop between
+* them and hold tia_out on the same netlist, drawn or not.
+.subckt channel_open vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp tia_out inn fb
 
 * ANALOG BLOCKS
-xcore vdd vss in out tia_out iref dac_ref core
+xcore vdd vss in out tia_out iref dac_ref inn fb core
 xdac vdd vss code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf half_buf tia_out dac_ref dac
 xcomparator vdd vss out vref strobe_buf decision comparator
 
@@ -22,6 +25,11 @@ xbufstrobe strobe vss vss vdd vdd strobe_buf sky130_fd_sc_hd__buf_2
 xbufcmp decision vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
+* The core is drawn and extracted, so only the nets that leave it carry estimates here.
+cw_in in vss 100f
+cw_tia_out tia_out vss 30f
+cw_out out vss 30f
+cw_dac_ref dac_ref vss 10f
 * The MSB line runs past 32 switch pairs, the others scale down with their groups.
 cw_code5_buf code5_buf vss 20f
 cw_code4_buf code4_buf vss 12f
@@ -33,4 +41,9 @@ cw_half_buf half_buf vss 3f
 cw_strobe_buf strobe_buf vss 5f
 cw_vref vref vss 10f
 cw_decision decision vss 2f
+.ends channel_open
+
+* CLOSED CHANNEL
+.subckt channel vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp
+xopen vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp tia_out fb fb channel_open
 .ends channel

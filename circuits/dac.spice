@@ -3,15 +3,15 @@
 * UNIT CELL
 .subckt dac_unit vdd vss out ref steer dump
 XS cell ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; gm/ID 8 at L 4, 0.92 uA
-XON out steer cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; switch in triode, small drain at tia_out
-XOFF vss dump cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matches XON
+XON out steer cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; switch in triode, small drain at tia_out
+XOFF vss dump cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; matches XON
 .ends dac_unit
 
 * HALF-LSB CELL
 .subckt dac_half vdd vss out ref steer dump
 XS cell ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.525 l=4 ad=0.44 as=0.44 pd=3.63 ps=3.63 ; half the unit width, 0.46 uA
-XON out steer cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; as in the unit
-XOFF vss dump cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; as in the unit
+XON out steer cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; as in the unit
+XOFF vss dump cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; as in the unit
 .ends dac_half
 
 * BINARY GROUPS
@@ -43,7 +43,7 @@ x2 vdd vss out ref steer dump dac_16
 * CODE INVERTER
 .subckt dac_inverter vdd vss a y
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum logic device
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; minimum logic device
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; minimum logic device
 .ends dac_inverter
 
 .subckt dac vdd vss code5 code4 code3 code2 code1 code0 half out ref

@@ -2,16 +2,22 @@
 .subckt postamp vdd vss inp inn fb out pbias pweak ntail
 
 * INPUT PAIR
-XM1 left inp source vss sky130_fd_pr__nfet_01v8_lvt w=77.4 l=0.35 ad=22.45 as=22.45 pd=155.38 ps=155.38 ; gm/ID 20 at L 0.35, 100 uA, short for a small load on tia_out
-XM2 right inn source vss sky130_fd_pr__nfet_01v8_lvt w=77.4 l=0.35 ad=22.45 as=22.45 pd=155.38 ps=155.38 ; gm/ID 20 at L 0.35, 100 uA
-XTAIL source ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=254 l=2 ad=73.66 as=73.66 pd=508.58 ps=508.58 ; gm/ID 15 at L 2, 200 uA, long for common-mode rejection
+XM1 left inp source vss sky130_fd_pr__nfet_01v8_lvt w=81.27 l=0.35 ad=23.57 as=23.57 pd=163.12 ps=163.12 ; gm/ID 21 at L 0.35, 58 uA, short for a small load on tia_out
+XM2 right inn source vss sky130_fd_pr__nfet_01v8_lvt w=81.27 l=0.35 ad=23.57 as=23.57 pd=163.12 ps=163.12 ; gm/ID 20 at L 0.35, 74 uA
+XTAIL source ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=355.6 l=2 ad=103.12 as=103.12 pd=711.78 ps=711.78 ; gm/ID 15 at L 2, 132 uA, sets the loop crossover near 45 MHz at tt, long for common-mode rejection
 
 * FOLDED LOADS
-XPL left pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=117.3 l=2 ad=34.02 as=34.02 pd=235.18 ps=235.18 ; gm/ID 6.5 at L 2, 130 uA
-XPR right pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=99.2 l=2 ad=28.77 as=28.77 pd=199.58 ps=199.58 ; gm/ID 6.5 at L 2, 110 uA
-XRDL left vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kOhm keeps the input-side drain quiet, about 0.8 V
-XRDR right vss vss sky130_fd_pr__res_high_po_0p35 l=119.6 ; 120 kOhm sets the open-loop gain
-XCC right vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF dominant pole, crossover near 65 MHz at tt
+XPL left pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90.32 l=2 ad=26.19 as=26.19 pd=181.22 ps=181.22 ; gm/ID 6.9 at L 2, 98 uA
+XPR right pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.12 l=2 ad=20.91 as=20.91 pd=144.82 ps=144.82 ; gm/ID 6.9 at L 2, 79 uA
+XRDL left vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20.0 kOhm keeps the input-side drain quiet, about 0.8 V
+* RDR is six units of the RDL bar in series, so the two loads interleave in layout.
+XRDR1 right r1 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kOhm unit, with the five below 120 kOhm sets the open-loop gain
+XRDR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
+XRDR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
+XRDR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
+XRDR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
+XRDR6 r5 vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
+XCC right vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 ; 0.93 pF dominant pole, crossover near 45 MHz at tt
 * The input-side drain is held down at high frequency, because its gain multiplies the
 * gate-drain capacitance that tia_out sees.
 XCL left vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
@@ -19,11 +25,11 @@ XCL left vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 * OUTPUT FOLLOWER
 * The follower is long enough to keep a Vsg near 0.25 V at ff, 1.62 V and 125 C, so XPR keeps its Vsd
 * during a pulse. At L 0.35 its Vsg fell to 40 mV there and a 20 uA pulse lost 14 % of its step.
-XMF vss right out out sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 ; gm/ID 10 at L 0.5, 150 uA, own n-well
-XIF out pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.5 ad=30.45 as=30.45 pd=210.58 ps=210.58 ; pweak density, 150 uA
+XMF vss right out out sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; gm/ID 11 at L 0.5, 88 uA, own n-well
+XIF out pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.5 ad=24.36 as=24.36 pd=168.58 ps=168.58 ; pweak density, 120 uA
 
 * FEEDBACK
-* Rf and Rg are 11 and 25 units of one 1 kOhm resistor, G = 36/25 = 1.44, so the trimmed tia_out sits at 0.8 V.
+* Rf and Rg are 11 and 25 units of one 997 Ohm bar, G = 36/25 = 1.44, so the trimmed tia_out sits at 0.76 V with vref at 1.1 V.
 XRF1 out f1 vss sky130_fd_pr__res_high_po_0p69 l=1 ; unit
 XRF2 f1 f2 vss sky130_fd_pr__res_high_po_0p69 l=1 ; unit
 XRF3 f2 f3 vss sky130_fd_pr__res_high_po_0p69 l=1 ; unit

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from towpath.figures import FigureError, figures, printed  # noqa: E402
 from towpath.waveform import WaveformError, read  # noqa: E402
 
 import matplotlib  # noqa: E402
@@ -23,12 +24,17 @@ BUILD = ROOT / "build" / "plots"
 IMAGES = ROOT / "doc" / "img"
 DECKS = ROOT / "scripts" / "plotdecks"
 
-AC_CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
-PULSE_CORNERS = ["tt", "ss_cold", "ss_hot"]
+AC_CORNERS = ["tt", "ss_hot_low", "ss_cold_low", "ff_cold_low", "ff_hot_high"]
+PULSE_CORNERS = ["tt", "ss_hot_low", "ff_hot_high"]
 CODE_PINS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green", "ss_cold": "tab:purple"}
+COLOURS = {
+    "tt": "tab:blue",
+    "ss_hot_low": "tab:red",
+    "ss_cold_low": "tab:purple",
+    "ff_cold_low": "tab:green",
+    "ff_hot_high": "tab:orange",
+}
 ROW = re.compile(r"^row \S+, (met|missed|measured) on ")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class PlotError(Exception):
@@ -64,24 +70,6 @@ def run_folder(bench, corner):
     if len(folders) != 1:
         raise PlotError(f"{base}: expected one run folder for corner {corner}, found {len(folders)}")
     return folders[0]
-
-
-def figures(folder):
-    values = {}
-    for log in ("run.log", "post.log"):
-        path = folder / log
-        if path.exists():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def printed(values, name, folder):
-    if name not in values:
-        raise PlotError(f"{folder}: the run printed no {name}")
-    return values[name]
 
 
 def netlists(bench):
@@ -318,7 +306,7 @@ def main():
     for name in arguments.plots or list(PLOTS):
         try:
             PLOTS[name](label, arguments.jobs)
-        except (PlotError, WaveformError) as error:
+        except (PlotError, FigureError, WaveformError) as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed.append(name)
     if failed:

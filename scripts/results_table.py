@@ -68,7 +68,9 @@ def main():
                 cells.append(" to ".join(f"{value:.4g}" for value in worst(row, values)))
             elif row["name"] not in found:
                 cells.append("not built")
-            elif corner not in row.get("corners", [corner]) or "samples" in row:
+            elif "corners" in row and corner not in row["corners"]:
+                cells.append("not held here")
+            elif "samples" in row:
                 cells.append("tt only")
             else:
                 cells.append("no value")

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/towpath.toml
 
-.PHONY: all deps tables cosim sim plots results test clean
+.PHONY: all deps tables cosim sim plots results layout crossings test clean
 
 all: cosim
 
@@ -10,6 +10,7 @@ deps:
 
 tables:
 	$(PYTHON) scripts/gmid_sweep.py
+	$(PYTHON) scripts/res_sweep.py
 
 cosim:
 	rm -rf build/cosim
@@ -26,13 +27,27 @@ sim: cosim
 plots: cosim
 	$(PYTHON) scripts/plots.py -j 2 $(if $(RUN),--run "$(RUN)")
 
+layout:
+	$(PYTHON) layout/core.py
+
+# The crossings of the specification's ranges that CI does not run, one run of each bench
+CROSSINGS := ss_hot_high,ss_cold_high,ss_cold_1v98,ff_cold_high,ff_hot_1v62_low
+crossings: cosim layout
+	mkdir -p build
+	signoff sim benches/crossings.toml ac stability noise pulse linearity channel --corner $(CROSSINGS) \
+		--samples 0 -j $(or $(JOBS),4) --out build/crossings > build/crossings.log 2>&1 || true
+	$(PYTHON) scripts/crossings_table.py build/crossings
+
 # Prints the specification table by corner from the last signoff run
 results:
 	$(PYTHON) scripts/results_table.py
 
-test: deps all
+test: deps all layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
+	signoff run $(CONFIG); towpath=$$?; \
+	signoff run signoff/core.toml; core=$$?; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	test $$towpath -eq 0 && test $$core -eq 0
 
 clean:
 	rm -rf build spec

@@ -8,7 +8,9 @@ towpath-sipm linearity, pulse train at the calibrated code
 .param ipeak=0
 
 * CHANNEL
-xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel
+* The core's blocks as schematic, because the headroom margins below probe its devices
+xblocks vdd 0 in out tia_out iref dac_ref fb fb core_blocks
+xrest vdd 0 in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel_rest
 Vdd vdd 0 {vdd}
 Cload out 0 1p
 
@@ -41,22 +43,22 @@ wrdata linearity.txt v(out) i(vsipm)
 alterparam ipeak = 20u
 reset
 op
-let margin_m1_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_m2_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_i1_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xi1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xi1.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_ip_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xip.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_ip_cascode_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xipc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xipc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_booster_source_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xib.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xib.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_return_follower_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_return_shunt_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_return_source_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xtia.xiu.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xtia.xiu.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_pair_input_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_pair_feedback_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_tail_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xtail.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_fold_input_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xpl.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_fold_output_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xpr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_follower_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_follower_source_mv = 1e3*(abs(@m.xchannel.xopen.xcore.xpost.xif.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xchannel.xopen.xcore.xpost.xif.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_m1_mv = 1e3*(abs(@m.xblocks.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_m2_mv = 1e3*(abs(@m.xblocks.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_i1_mv = 1e3*(abs(@m.xblocks.xtia.xi1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xblocks.xtia.xi1.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_ip_mv = 1e3*(abs(@m.xblocks.xtia.xip.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xip.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_ip_cascode_mv = 1e3*(abs(@m.xblocks.xtia.xipc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xipc.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_booster_source_mv = 1e3*(abs(@m.xblocks.xtia.xib.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xib.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_return_follower_mv = 1e3*(abs(@m.xblocks.xtia.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_return_shunt_mv = 1e3*(abs(@m.xblocks.xtia.xms.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xms.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_return_source_mv = 1e3*(abs(@m.xblocks.xtia.xiu.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xtia.xiu.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_pair_input_mv = 1e3*(abs(@m.xblocks.xpost.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_pair_feedback_mv = 1e3*(abs(@m.xblocks.xpost.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_tail_mv = 1e3*(abs(@m.xblocks.xpost.xtail.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xtail.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_fold_input_mv = 1e3*(abs(@m.xblocks.xpost.xpl.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xpl.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_fold_output_mv = 1e3*(abs(@m.xblocks.xpost.xpr.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xpr.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_follower_mv = 1e3*(abs(@m.xblocks.xpost.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_follower_source_mv = 1e3*(abs(@m.xblocks.xpost.xif.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xblocks.xpost.xif.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 print margin_m1_mv margin_m2_mv margin_i1_mv margin_ip_mv margin_ip_cascode_mv margin_booster_source_mv
 print margin_return_follower_mv margin_return_shunt_mv margin_return_source_mv margin_pair_input_mv margin_pair_feedback_mv margin_tail_mv
 print margin_fold_input_mv margin_fold_output_mv margin_follower_mv margin_follower_source_mv

@@ -19,7 +19,8 @@ Isipm 0 sipm dc 0 ac 1
 * The post-amplifier loop opened by a probe between the divider tap and the pair's inverting gate,
 * loaded like the channel. The probe carries no DC, so the operating point is the channel's.
 * tap_load adds routing capacitance on the tap for the margin run.
-xloop vdd 0 in_loop out_loop iref_loop vref code5 code4 code3 code2 code1 code0 half strobe cmp_loop tia_loop inn_loop fb_loop channel_open
+xcore_loop vdd 0 in_loop out_loop tia_loop iref_loop dac_ref_loop inn_loop fb_loop core
+xrest_loop vdd 0 in_loop out_loop tia_loop dac_ref_loop vref code5 code4 code3 code2 code1 code0 half strobe cmp_loop channel_rest
 Vprobe inn_loop fb_loop 0 ac 1
 Iprobe 0 inn_loop 0 ac 0
 Ctap fb_loop 0 {tap_load}
@@ -32,7 +33,8 @@ Riref_loop iref_loop 0 1meg
 * PAIR FIXTURE
 * The channel with tia_out held at the calibrated level, so the current through the holding
 * source is the regulated common-gate transfer without the output pole.
-xpair vdd 0 in_pair out_pair iref_pair vref code5 code4 code3 code2 code1 code0 half strobe cmp_pair hold_pair fb_pair fb_pair channel_open
+xcore_pair vdd 0 in_pair out_pair hold_pair iref_pair dac_ref_pair fb_pair fb_pair core
+xrest_pair vdd 0 in_pair out_pair hold_pair dac_ref_pair vref code5 code4 code3 code2 code1 code0 half strobe cmp_pair channel_rest
 Vhold hold_pair 0 {vhold}
 Cload_pair out_pair 0 1p
 Cdet_pair in_pair 0 30p
@@ -54,23 +56,23 @@ let iref_v = v(iref)
 let out_v = v(out_loop)
 let tia_out_v = v(tia_loop)
 let in_v = v(in_loop)
-let gate_v = v(xloop.xcore.xtia.gate)
-let return_v = v(xloop.xcore.xtia.return)
-let source_v = v(xloop.xcore.xpost.source)
-let follower_gate_v = v(xloop.xcore.xpost.right)
-let input_drain_v = v(xloop.xcore.xpost.left)
+let gate_v = v(xcore_loop.xblocks.xtia.gate)
+let return_v = v(xcore_loop.xblocks.xtia.return)
+let source_v = v(xcore_loop.xblocks.xpost.source)
+let follower_gate_v = v(xcore_loop.xblocks.xpost.right)
+let input_drain_v = v(xcore_loop.xblocks.xpost.left)
 let vds_i1_margin_mv = 1e3*(v(in_loop) - 0.4)
-let vsd_booster_margin_mv = 1e3*(supply - v(xloop.xcore.xtia.gate) - 0.2)
-let vsd_return_margin_mv = 1e3*(supply - v(xloop.xcore.xtia.return) - 0.2)
+let vsd_booster_margin_mv = 1e3*(supply - v(xcore_loop.xblocks.xtia.gate) - 0.2)
+let vsd_return_margin_mv = 1e3*(supply - v(xcore_loop.xblocks.xtia.return) - 0.2)
 let vds_m1_margin_mv = 1e3*(v(tia_loop) - v(in_loop) - 0.13)
-let vsd_ip_margin_mv = 1e3*(supply - v(xloop.xcore.xtia.feed) - 0.3)
-let vsd_ip_cascode_margin_mv = 1e3*(v(xloop.xcore.xtia.feed) - v(tia_loop) - 0.145 - 0.2)
-let vds_tail_margin_mv = 1e3*(v(xloop.xcore.xpost.source) - 0.1)
-let vds_pair_margin_mv = 1e3*(v(xloop.xcore.xpost.right) - v(xloop.xcore.xpost.source) - 0.1)
-let vds_input_pair_margin_mv = 1e3*(v(xloop.xcore.xpost.left) - v(xloop.xcore.xpost.source) - 0.1)
-let vsd_fold_margin_mv = 1e3*(supply - v(xloop.xcore.xpost.right) - 0.2)
+let vsd_ip_margin_mv = 1e3*(supply - v(xcore_loop.xblocks.xtia.feed) - 0.3)
+let vsd_ip_cascode_margin_mv = 1e3*(v(xcore_loop.xblocks.xtia.feed) - v(tia_loop) - 0.145 - 0.2)
+let vds_tail_margin_mv = 1e3*(v(xcore_loop.xblocks.xpost.source) - 0.1)
+let vds_pair_margin_mv = 1e3*(v(xcore_loop.xblocks.xpost.right) - v(xcore_loop.xblocks.xpost.source) - 0.1)
+let vds_input_pair_margin_mv = 1e3*(v(xcore_loop.xblocks.xpost.left) - v(xcore_loop.xblocks.xpost.source) - 0.1)
+let vsd_fold_margin_mv = 1e3*(supply - v(xcore_loop.xblocks.xpost.right) - 0.2)
 let vsd_follower_source_margin_mv = 1e3*(supply - v(out_loop) - 0.21 - 0.2)
-let r2_offset_mv = 1e3*(v(xloop.xcore.xtia.return) - v(xloop.xcore.xtia.gate))
+let r2_offset_mv = 1e3*(v(xcore_loop.xblocks.xtia.return) - v(xcore_loop.xblocks.xtia.gate))
 print iref_v out_v tia_out_v in_v gate_v return_v source_v follower_gate_v input_drain_v
 print vds_i1_margin_mv vsd_booster_margin_mv vsd_return_margin_mv vds_m1_margin_mv
 print vsd_ip_margin_mv vsd_ip_cascode_margin_mv vds_tail_margin_mv vds_pair_margin_mv
@@ -130,9 +132,9 @@ print pair_mhz zeta
 * The return must stay well below R2 from DC to above the pair, or the booster gain rises
 * below the decoupling corner and the pair gains a slow doublet.
 ac dec 10 1k 1g
-let return_ratio = abs(v(xpair.xcore.xtia.return))/abs(v(xpair.xcore.xtia.gate) - v(xpair.xcore.xtia.return))
+let return_ratio = abs(v(xcore_pair.xblocks.xtia.return))/abs(v(xcore_pair.xblocks.xtia.gate) - v(xcore_pair.xblocks.xtia.return))
 meas ac return_ratio_max max return_ratio from=1k to=200meg
-let booster_gain = abs(v(xpair.xcore.xtia.gate)/v(in_pair))
+let booster_gain = abs(v(xcore_pair.xblocks.xtia.gate)/v(in_pair))
 meas ac return_ratio_1khz find return_ratio at=1k
 meas ac booster_1khz find booster_gain at=1k
 meas ac booster_1mhz find booster_gain at=1meg

@@ -3,13 +3,12 @@
 .include dac.spice
 .include comparator.spice
 
-* CHANNEL WITH THE POST-AMPLIFIER LOOP OPEN
-* inn and fb are joined only in channel below, so the stability bench can break the loop between
-* them and hold tia_out on the same netlist, drawn or not.
-.subckt channel_open vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp tia_out inn fb
+* CHANNEL AROUND THE CORE
+* Everything but the core, so that a bench can place the core itself at its top level, open its
+* post-amplifier loop between inn and fb or hold tia_out, and still probe it once extracted.
+.subckt channel_rest vdd vss in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe cmp
 
 * ANALOG BLOCKS
-xcore vdd vss in out tia_out iref dac_ref inn fb core
 xdac vdd vss code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf half_buf tia_out dac_ref dac
 xcomparator vdd vss out vref strobe_buf decision comparator
 
@@ -41,9 +40,10 @@ cw_half_buf half_buf vss 3f
 cw_strobe_buf strobe_buf vss 5f
 cw_vref vref vss 10f
 cw_decision decision vss 2f
-.ends channel_open
+.ends channel_rest
 
 * CLOSED CHANNEL
 .subckt channel vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp
-xopen vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp tia_out fb fb channel_open
+xcore vdd vss in out tia_out iref dac_ref fb fb core
+xrest vdd vss in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel_rest
 .ends channel

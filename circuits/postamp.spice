@@ -7,9 +7,9 @@ XM2 right inn source vss sky130_fd_pr__nfet_01v8_lvt w=81.27 l=0.35 ad=23.57 as=
 XTAIL source ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=355.6 l=2 ad=103.12 as=103.12 pd=711.78 ps=711.78 ; gm/ID 15 at L 2, 132 uA, sets the loop crossover near 45 MHz at tt, long for common-mode rejection
 
 * FOLDED LOADS
-XPL left pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90.32 l=2 ad=26.19 as=26.19 pd=181.22 ps=181.22 ; gm/ID 6.9 at L 2, 98 uA
+XPL left pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=98.35 l=2 ad=28.52 as=28.52 pd=197.28 ps=197.28 ; gm/ID 6.9 at L 2, 107 uA, 15 finger pairs against XPR's 11, holds the input-side drain near 0.95 V so the pair keeps its Vds at a 50 uA pulse
 XPR right pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72.12 l=2 ad=20.91 as=20.91 pd=144.82 ps=144.82 ; gm/ID 6.9 at L 2, 79 uA
-XRDL left vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20.0 kOhm keeps the input-side drain quiet, about 0.8 V
+XRDL left vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20.0 kOhm keeps the input-side drain quiet
 * RDR is six units of the RDL bar in series, so the two loads interleave in layout.
 XRDR1 right r1 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; 20 kOhm unit, with the five below 120 kOhm sets the open-loop gain
 XRDR2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
@@ -17,7 +17,7 @@ XRDR3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
 XRDR4 r3 r4 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
 XRDR5 r4 r5 vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
 XRDR6 r5 vss vss sky130_fd_pr__res_high_po_0p35 l=19.13 ; unit
-XCC right vss sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4 ; 0.93 pF dominant pole, crossover near 45 MHz at tt
+XCC right vss sky130_fd_pr__cap_mim_m3_1 w=18.53 l=18.53 ; 0.70 pF dominant pole, set on the extracted core to balance the rise at ss_hot_low against the noise at ff_hot_high
 * The input-side drain is held down at high frequency, because its gain multiplies the
 * gate-drain capacitance that tia_out sees.
 XCL left vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF

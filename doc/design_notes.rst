@@ -1,36 +1,95 @@
 Design notes
 ============
 
-We note here each design failure met while building the first cut of the channel, with its cause and the fix. Figures name the bench and corner that gave them.
+We note here each design failure met while building the channel, with its cause and the fix. Figures name the bench, the corner and the run that gave them. "Exploration" below means ``signoff sim`` runs of the schematic on uncommitted working trees between commits 72cc696 and 96b45f2, made in scratch copies of the project with one change each.
+
+First cut
+---------
 
 Start-up over 1 us
-------------------
+~~~~~~~~~~~~~~~~~~
 
 The first whole-channel runs (channel bench at tt, on an uncommitted working tree that followed commit f7d696f) settled 1063 to 1176 ns after the supply's 90 % point, against 1000 ns. ``out`` rose to 1.57 V during the ramp, fell to 0.84 V between 1.0 and 1.2 us and crept back to its untrimmed level by about 2 us. The gate lines of the bias block had RC filters of 100 ns (12.5 kOhm with 8 pF on nbias and pbias, 25 kOhm with 4 pF on pweak), and the replica level one of 190 ns (100 kOhm with 1.9 pF). We shortened every filter (2 kOhm with 3 pF on nbias, 6 kOhm with 4 pF on pbias, 8 kOhm with 4 pF on pweak, 10 kOhm on the cascode line, 30 kOhm on the replica), and the channel bench now settles in 262 and 273 ns at tt and 620 ns at ss_cold, the slowest corner (CI run named in the README). The noise stays within its limit at every corner (at most 1.35 mV, ss_hot).
 
 Untrimmed spread near the trim margin
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first mismatch run (channel bench, 16 samples at tt, on the same working tree) gave an untrimmed baseline spread of 25.2 mV sigma. Three sigma of it is about eight codes, which is all the margin that the codes at ss_hot with 5 uA and at ff_cold keep from the ends of the DAC. The Ip source was 2 um long and the I1 and feed degeneration were chains of short resistors. We made Ip and its diode 4 um long and the degeneration single wide resistors, and the spread fell to 16.6 and 17.1 mV sigma (no dark current and 5 uA, CI run).
 
 Comparator decisions following the kickback
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The pair's charge at each clock edge divided between the unequal source impedances of ``out`` and ``vref``, so at inputs near 1 mV the decision followed the kick rather than the input (seen while the comparator was first designed; those runs were not kept). An equal RC of 5 kOhm and 2 pF on each input keeps the kick common-mode. A set-reset latch placed directly on the latch outputs also held its previous state for inputs of about 1 mV, because the two outputs fall together before they part and the unequal loads tipped them. Equal inverters now load both outputs alike in every state.
 
 Headroom of the stability bench's M1 margin
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stability bench added the 145 mV pulse swing to tia_out when it printed M1's Vds margin. The pulse raises tia_out and widens M1's Vds, so the worst case is the baseline, and the figure read 145 mV high. It now uses the baseline level, which gives 66 mV at ss_cold (CI run).
 
 Compression at the 50 uA pulse
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the first follower the linearity bench at tt was within 0.25 % from 5 to 30 uA and 15 % low at 50 uA, against the stretch goal of 3 % (signoff run on commit a3c70d2). The longer follower of the next section brought it to 8.5 % low at 50 uA (CI run). ``out`` would rise 0.52 V for 50 uA at the tt transimpedance, to 1.67 V, and the operating-point sweeps at ss_hot and at the crossing below show the TIA's Ip cascode and then the follower's current source leaving saturation near the top of that swing. With vref at 1.15 V, 1.8 V and at least 78 dBohm, there is little room for both, so this stays open and is listed in signoff/pending.
 
 Compression at ff, 1.62 V and 125 C
------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At the crossing outside CI (ff, 1.62 V, 125 C, res and cap low) the channel bench gave a pulse transimpedance of 77.79 and 77.58 dBohm (dark current 0 and 5 uA), although the ac bench gave 79.05 dBohm there, and the linearity bench lost 13.8 % at 20 uA (``signoff sim`` on commit a3c70d2). An operating-point sweep of the input current at the calibrated code (a scratch deck built from the linearity bench's netlist on commit a3c70d2) showed that the post-amplifier's PMOS follower (then L 0.35 at gm/ID 12) had only 62 mV of Vsg at that crossing. Its gate rose with the output until the output-side folded source XPR left saturation. The pair then had to make up XPR's lost current, its input-side device went into triode, and the post-amplifier's gain fell from 1.29 to 1.14. We moved the follower to L 0.5 at gm/ID 10, which keeps its Vsg near 0.25 V there, and the channel bench at the crossing now gives 78.93 and 78.94 dBohm (``signoff sim`` on commit 9283a03).
 
 In the same sweep on commit 9283a03, the Ip cascode of the TIA still leaves saturation above about 18 uA at the crossing and 14 uA at ss_hot, which costs about 2 % of the TIA's step at 20 uA. Its margin is set by pcasc, and pcasc can't move down because XNP, the sink of that line, has only 59 mV of Vds above Vdsat at ss_cold. This stays open for the next round with the linearity goal.
+
+Second cut
+----------
+
+The first cut was run under the five corners of the second lock (tt, ss_hot_low, ss_cold_low, ff_cold_low, ff_hot_high), where transistors and passives pull apart. The notes below follow the failures that it showed and those met while fixing them.
+
+Trim range collapsing at ss_cold_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ac bench gave a trim range of 194 mV at ss_cold_low and the search ended at code 63 (exploration, first cut). A DC sweep of the code there showed that the DAC and the TIA were linear: tia_out rose from 0.44 V at code 0 to 0.78 V at code 63, 5.3 mV a code. The output did not follow below about 0.7 V at tia_out, because the post-amplifier's pair runs out of input range when its sources near ground at ss and -40 C. The trim range printed by the bench is therefore the output's, clipped at the low codes. The real fault was the untrimmed level, RL (Ip - I1 + Idac), which sits about 20 % low when the resistors are low and cold and needs more than the DAC's 58 uA of range, while at ff_hot_high (resistors high and hot) it needs almost none.
+
+The plan's preferred fix returns RL to a buffered copy of the trimmed level, so that RL carries no DC. A buffer with a low enough impedance across the band (a flipped follower sinking the pulse current) needs about 100 uA, and the first cut already drew 1.138 mA of the 1.2 mA allowed at tt, so we took the fallback. The DAC unit rises from 0.92 to 1.35 uA (85 uA of range), and Ip is set so that the needed codes at ss_cold_low without dark current and at ff_hot_high with 5 uA lie about equally far from the two ends. The quantisation after the half cell grows to at most 8.6 mV at ff_hot_high, which the 20 mV budget holds. The final codes over the mismatch run and their margins in sigma are in the datasheet.
+
+Noise at ff_hot_high
+~~~~~~~~~~~~~~~~~~~~
+
+The first cut gave 1.725 mV at ff_hot_high against 1.5 mV. The per-device summary of ``.noise`` there (exploration, first cut) put the booster M2 at 1.12 mV, M1 at 0.67 mV, the booster source XIB at 0.60 mV, Ip at 0.43 mV, the R2 return follower at 0.35 mV and R2 at 0.31 mV, so the booster side carried over half of the power. We scaled the booster by 4/3 (M2 and XIB wider at the same density, R2 lower and C2 larger, so wn and zeta stay where they were), which takes it to 390 uA. The supply paid for it by a smaller post-amplifier (tail 200 to 132 uA, follower 150 to 120 uA), whose lower gm also narrows the loop's band, and the pbias and pweak filter capacitors were doubled with half the resistance, which halves their kT/C noise at the same time constant. The noise at ff_hot_high is now 1.28 mV on the schematic (``signoff sim`` on commit 96b45f2).
+
+Rise against noise at the two passive corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slowest rise is at ss_hot_low and the most noise at ff_hot_high, and every lever we tried moved the two in opposite directions. The damping of the pole pair makes it worse: zeta follows 1/(R2 sqrt(C2)), so it is 0.77 at ss_hot_low (slow edge) and 0.56 at ff_hot_high (peaking, more noise). Exploration, on the first cut unless stated, gave these pairs of rise at ss_hot_low and noise at ff_hot_high:
+
+- first cut: 11.06 ns, 1.725 mV;
+- 0.29 pF MIM on tia_out: 13.98 ns, 1.246 mV;
+- R2 25 % longer: 10.24 ns, 1.788 mV;
+- post-amplifier compensation 1.5 times larger: 11.92 ns, 1.491 mV;
+- booster scaled by 4/3 with the post-amplifier cut (the second cut without its later headroom changes): 10.91 ns, 1.452 mV, and with the compensation 1.3 times larger 11.64 ns, 1.311 mV;
+- the second cut with 0.59 pF of compensation and 72 fF on tia_out: 10.38 ns, 1.482 mV; with 160 fF on tia_out: 11.04 ns, 1.339 mV.
+
+None meets both targets of 10.8 ns and 1.35 mV on the schematic. We kept the point of commit 96b45f2, 11.16 ns and 1.28 mV, because the wiring of the drawn core adds capacitance on tia_out, which lengthens the rise and lowers the noise, and the compensation is the lever to set once the extracted figures are known. The rise target stays open in signoff/pending with its figures.
+
+Mirror currents moved by a width change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two exploration runs broke the channel through a mirror ratio. Widening I1 alone from 60 to 110 um, to give it saturation margin at ff_hot_high, raised its current by about 30 uA, because its degenerated mirror matches the reference diode only at equal current density; the search ended at code 63 at four corners. Widening the post-amplifier tail alone doubled its current against fixed folded sources, and the transimpedance fell to 17 dBohm. Both were fixed by scaling the whole line: every nbias sink is now twice as wide as before (same density, lower vdsat, so I1 keeps 74 mV at ff_hot_high at the 20 uA peak), and the tail and its diode were widened together.
+
+Headroom at the 20 uA peak at 1.62 V and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The linearity bench now prints every signal-path device's |vds| - |vdsat| with 20 uA held at the input. The crossings gave -28 mV on the Ip cascode and 31 mV on the follower's current source at ss, 1.62 V, 125 C with high passives, and -5 mV on the Ip cascode at ff, 1.62 V, 125 C with low passives (exploration), where RL is high and tia_out and out rise furthest from a low supply. We moved vref from 1.15 to 1.1 V, which lowers the trimmed tia_out to 0.76 V, gave the Ip cascode 50 mV more of the Ip stack (pcasc line resistor 250 to 200 mV) and widened the cascode. The first try of the lower vref dropped the small-signal transimpedance at ss_cold_low to 77.98 dBohm, because the post-amplifier tail was near triode at the baseline there; widening the tail with its diode and the pair by 1.5 fixed it. The least margin is now 55 mV (the Ip cascode at ss, 1.62 V, 125 C, high passives) over the five corners and five crossings (``signoff sim`` on commit 96b45f2, ``make crossings`` table in doc/crossings.rst).
+
+Start-up with larger filters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The doubled filter capacitors and the wider nbias devices slow the bias lines at power-up, and the start-up grew from 273 ns to 580 ns at tt and 714 ns at ff_hot_high (``signoff sim`` on commit 96b45f2), within the 1000 ns limit.
+
+A resistor figure of the review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review quoted 1112 Ohm/um and 590 Ohm of ends for the 0.35 um res_high_po bar. The kit's model here gives 995 Ohm/um and 963 Ohm (325 Ohm/sq over an effective width of 0.326 um, and heads of 346 Ohm um over 0.48 um at each end), and the new table (scripts/res_sweep.py) agrees with it to 0.1 %. Every resistor comment of the first cut already gave the value that the model draws within 0.3 %, apart from the comparator's kickback resistors (5.04 kOhm against 5 kOhm).
+
+Compression at the 50 uA pulse, second and third tries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stretch row at tt was 8.49 % low at 50 uA on the first cut (first try, CI run of commit 4e42012). The headroom changes of the second cut brought it to 3.32 % (second try, ``signoff sim`` on the working tree of commit 96b45f2), still over the 3 % goal. The linearity bench's margins, rerun with 50 uA held at the input, showed the post-amplifier's input-side pair device 18 mV into triode: the pulse raises its source with tia_out while its drain, held by RDL at the difference of the folded source and the pair current, falls as the pair takes more current. We widened the input-side folded source by 8 %, which raises that drain from 0.8 to about 0.95 V at the baseline, and the bench gives 0.51 % at 20 uA and 0.26 % low at 50 uA at tt (third try, exploration on commit 96b45f2 with that change).

@@ -24,8 +24,9 @@ sim: cosim
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 
 # Plots need matplotlib, which CI doesn't install. RUN="..." names the runs' origin in the captions.
-plots: cosim
+plots: cosim layout
 	$(PYTHON) scripts/plots.py -j 2 $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) scripts/layout_png.py --run "$(or $(RUN),$$(git rev-parse --short HEAD))"
 
 layout:
 	$(PYTHON) layout/core.py
@@ -38,9 +39,10 @@ crossings: cosim layout
 		--samples 0 -j $(or $(JOBS),4) --out build/crossings > build/crossings.log 2>&1 || true
 	$(PYTHON) scripts/crossings_table.py build/crossings
 
-# Prints the specification table by corner from the last signoff run
+# Prints the specification table by corner and the trim table from the last signoff run
 results:
 	$(PYTHON) scripts/results_table.py
+	$(PYTHON) scripts/trim_table.py
 
 test: deps all layout
 	$(PYTHON) -m pytest -q tests

@@ -6,7 +6,7 @@
 * Both inputs see the same local RC, so the common-mode charge that the pair takes at each clock edge stays
 * common-mode. Without it the charge divides by the unequal source impedances of out and vref, and the
 * decision at 1 mV follows the kick instead of the input.
-XRP inp ip vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 5 kOhm, 11 ns with CP
+XRP inp ip vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 5.04 kOhm, 11 ns with CP
 XRN inn in vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; matches XRP
 XCP ip vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF holds the kick near 40 mV
 XCN in vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; matches XCP

@@ -67,7 +67,9 @@ The slowest rise is at ss_hot_low and the most noise at ff_hot_high, and every l
 - booster scaled by 4/3 with the post-amplifier cut (the second cut without its later headroom changes): 10.91 ns, 1.452 mV, and with the compensation 1.3 times larger 11.64 ns, 1.311 mV;
 - the second cut with 0.59 pF of compensation and 72 fF on tia_out: 10.38 ns, 1.482 mV; with 160 fF on tia_out: 11.04 ns, 1.339 mV.
 
-None meets both targets of 10.8 ns and 1.35 mV on the schematic. We kept the point of commit 96b45f2, 11.16 ns and 1.28 mV, because the wiring of the drawn core adds capacitance on tia_out, which lengthens the rise and lowers the noise, and the compensation is the lever to set once the extracted figures are known. The rise target stays open in signoff/pending with its figures.
+None meets both targets of 10.8 ns and 1.35 mV on the schematic. We kept the point of commit 96b45f2, 11.16 ns and 1.28 mV, because the wiring of the drawn core adds capacitance on tia_out, which lengthens the rise and lowers the noise, and the compensation is the lever to set once the extracted figures are known.
+
+On the extracted core that point gave 11.88 ns and 1.196 mV, too close to the 12 ns limit. Exploration on the extracted core (with the drawn layout rebuilt for each change) gave 11.23 ns and 1.30 mV with 0.8 times the compensation area, and 10.92 ns and 1.363 mV with 0.7 times, which however left 49.7 deg of phase margin at ff_cold_low with 80 fF added on the feedback tap, under the 50 deg asked for. We took 0.75 times (0.70 pF): 11.07 ns, 1.33 mV and 50.7 deg with the 80 fF (extracted core of commit 8aed547). The 10 % margin on the rise is not kept and stays open in signoff/pending with its figures.
 
 Mirror currents moved by a width change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

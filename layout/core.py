@@ -900,6 +900,15 @@ def tia():
     return cell, {net: wiring.pin(net) for net in ports}
 
 
+def unit_array(netlist, groups, name, what):
+    """Interleaved units of one resistor, with a dummy at each end, and their instance names."""
+    names, nets = interleave(groups)
+    spec = netlist[names[0]]
+    if any((netlist[unit]["model"], netlist[unit]["l"]) != (spec["model"], spec["l"]) for unit in names):
+        raise ValueError(f"postamp: the {what} units differ")
+    return names, resistor_array(name, spec["model"], spec["l"], nets, "vss")
+
+
 def postamp():
     netlist = subcircuit("postamp")
     cell = gdstk.Cell("postamp")
@@ -929,20 +938,12 @@ def postamp():
     # Loads, the input-side one in the middle
     loads = {"L": (chain(netlist, r"XRDL\d*", "left"), "b", False),
              "R": (chain(netlist, r"XRDR\d+", "right"), "a", False)}
-    load_names, load_nets = interleave(loads)
-    spec = netlist[load_names[0]]
-    if any((netlist[name]["model"], netlist[name]["l"]) != (spec["model"], spec["l"]) for name in load_names):
-        raise ValueError("postamp: the load units differ")
-    devices["loads"] = resistor_array("postamp_loads", spec["model"], spec["l"], load_nets, "vss")
+    load_names, devices["loads"] = unit_array(netlist, loads, "postamp_loads", "load")
 
     # Feedback divider, turned so that fb faces down and out and vss face up
     divider = {"F": (chain(netlist, r"XRF\d+", "out"), "b", False),
                "G": (chain(netlist, r"XRG\d+", "fb"), "a", True)}
-    divider_names, divider_nets = interleave(divider)
-    spec = netlist[divider_names[0]]
-    if any((netlist[name]["model"], netlist[name]["l"]) != (spec["model"], spec["l"]) for name in divider_names):
-        raise ValueError("postamp: the divider units differ")
-    array = resistor_array("postamp_divider_array", spec["model"], spec["l"], divider_nets, "vss")
+    divider_names, array = unit_array(netlist, divider, "postamp_divider_array", "divider")
     devices["divider"] = turn("postamp_divider", array)
 
     # Capacitors

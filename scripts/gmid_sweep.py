@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from kitsweep import SweepError, model_header, ran
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "tables" / "gmid"
@@ -37,42 +36,6 @@ PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo", "cgbo")
 COLUMNS = ("l_um", "vds_v", "vgs_v", "id_w_ua_per_um", "gm_id_per_v", "gm_gds", "vth_v", "ft_ghz")
 
 
-def kit_dir():
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
-    if not (combined / "continuous" / "models_fet.spice").is_file():
-        sys.exit(f"gmid_sweep: no SKY130 models under {combined}")
-    return combined
-
-
-def model_header(combined, process):
-    # Same expanded sections as the sign-off decks, nominal passives
-    lines = [
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    includes = [
-        f"continuous/parameters_fet_{process}.spice",
-        "continuous/parameters_res_nom.spice",
-        "continuous/parameters_cap_nom.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{process}.spice",
-        f"corners/{process}/specialized_cells.spice",
-        "rescap/res_typical__cap_typical.spice",
-        "rescap/res_typical__cap_typical__lin.spice",
-    ]
-    lines += [f".include {combined / name}" for name in includes]
-    return lines
-
-
 def instances():
     index = 0
     for device, (polarity, lengths) in DEVICES.items():
@@ -90,7 +53,7 @@ def deck(corner):
     junction_area = 0.29 * WIDTH
     junction_perimeter = 2 * (WIDTH + 0.29)
     lines = [f"gm/ID sweep at {corner}"]
-    lines += model_header(kit_dir(), process)
+    lines += model_header(process)
     lines += [
         f".temp {temperature}",
         "vgn gn 0 0",
@@ -127,19 +90,12 @@ def read_sweep(path):
 
 
 def run_corner(corner):
-    with tempfile.TemporaryDirectory(prefix=f"gmid_{corner}_") as folder:
-        folder = Path(folder)
-        (folder / "sweep.sp").write_text(deck(corner))
-        result = subprocess.run(
-            ["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True
-        )
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed at {corner}:\n{result.stderr[-2000:]}")
+    with ran(deck(corner), f"gmid_{corner}_") as (folder, output):
         sweeps = {}
         for vds in VDS_POINTS:
             path = folder / f"sweep_{vds}.txt"
             if not path.is_file():
-                raise RuntimeError(f"ngspice wrote no sweep at {corner}, vds {vds}:\n{result.stdout[-2000:]}")
+                raise RuntimeError(f"ngspice wrote no sweep at {corner}, vds {vds}:\n{output[-2000:]}")
             sweeps[vds] = read_sweep(path)
     return sweeps
 
@@ -204,7 +160,7 @@ def main():
         for corner, future in futures.items():
             try:
                 sweeps = future.result()
-            except (RuntimeError, ValueError) as error:
+            except (RuntimeError, ValueError, SweepError) as error:
                 print(f"gmid_sweep: {error}", file=sys.stderr)
                 failed = True
                 continue

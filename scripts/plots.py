@@ -1,5 +1,4 @@
 import argparse
-import csv
 import datetime
 import math
 import re
@@ -73,15 +72,13 @@ def run_folder(bench, corner):
 
 
 def netlists(bench):
-    path = BUILD / bench / "spec" / "values.csv"
+    # signoff's values.csv says schematic while any cell of the run is, so read the core's netlist itself
+    path = BUILD / bench / "netlists" / "core.spice"
     try:
-        with path.open() as table:
-            kinds = sorted({row["netlist"] for row in csv.DictReader(table)})
-    except (OSError, KeyError) as error:
-        raise PlotError(f"{path}: cannot read the netlist kind ({error})") from None
-    if not kinds:
-        raise PlotError(f"{path}: no rows")
-    return " and ".join(kinds)
+        first = path.read_text().splitlines()[0]
+    except (OSError, IndexError) as error:
+        raise PlotError(f"{path}: cannot read the core's netlist ({error})") from None
+    return "extracted core" if "extracted" in first else "schematic core"
 
 
 def sweep(bench, corner, control, data):
@@ -127,7 +124,7 @@ def finish(canvas, title, caption, name):
 
 
 def caption(bench, corners, label, extra=""):
-    return f"Bench {bench} at {', '.join(corners)}{extra}, {netlists(bench)} netlists; {label}"
+    return f"Bench {bench} at {', '.join(corners)}{extra}, {netlists(bench)}; {label}"
 
 
 def bandwidth(frequency, magnitude):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from kitsweep import SweepError, model_header, ran
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "tables" / "res" / "res_high_po.csv"
@@ -18,50 +17,9 @@ RESIDUAL_LIMIT = 1e-3  # relative, the lookup's own tolerance
 
 # The kit's ll and hh sections move the poly sheet and head resistance in
 # parameters_res_*; the rescap files alone leave res_high_po at typical.
-CORNERS = {
-    "typical": ("nom", "res_typical__cap_typical"),
-    "low": ("low", "res_low__cap_low"),
-    "high": ("high", "res_high__cap_high"),
-}
+CORNERS = {"typical": "nom", "low": "low", "high": "high"}
 
 COLUMNS = ("width", "w_um", "corner", "temp_c", "sheet_ohm_per_um", "ends_ohm")
-
-
-def kit_dir():
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    combined = pdk_root / "sky130A" / "libs.tech" / "combined"
-    if not (combined / "continuous" / "models_resistors.spice").is_file():
-        sys.exit(f"res_sweep: no SKY130 models under {combined}")
-    return combined
-
-
-def model_header(combined, corner):
-    # Same expanded sections as the kit's tt, ll and hh libraries
-    parameters, rescap = CORNERS[corner]
-    lines = [
-        ".param MC_MM_SWITCH=0",
-        ".param MC_PR_SWITCH=0",
-        ".param corner_factor=1",
-        ".param process_mc_factor=1",
-        ".param mismatch_factor=1",
-    ]
-    includes = [
-        "continuous/parameters_fet_tt.spice",
-        f"continuous/parameters_res_{parameters}.spice",
-        f"continuous/parameters_cap_{parameters}.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        "corners/tt.spice",
-        "corners/tt/specialized_cells.spice",
-        f"rescap/{rescap}.spice",
-        f"rescap/{rescap}__lin.spice",
-    ]
-    lines += [f".include {combined / name}" for name in includes]
-    return lines
 
 
 def instances():
@@ -74,7 +32,7 @@ def instances():
 
 def deck(corner):
     lines = [f"res_high_po sweep at {corner}"]
-    lines += model_header(kit_dir(), corner)
+    lines += model_header("tt", CORNERS[corner])
     vectors = []
     for index, width, length in instances():
         lines.append(f"v{index} t{index} 0 {PROBE_V}")
@@ -99,19 +57,12 @@ def read_point(path):
 
 
 def run_corner(corner):
-    with tempfile.TemporaryDirectory(prefix=f"res_{corner}_") as folder:
-        folder = Path(folder)
-        (folder / "sweep.sp").write_text(deck(corner))
-        result = subprocess.run(
-            ["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True
-        )
-        if result.returncode != 0:
-            raise RuntimeError(f"ngspice failed at {corner}:\n{result.stderr[-2000:]}")
+    with ran(deck(corner), f"res_{corner}_") as (folder, output):
         resistances = {}
         for i, temperature in enumerate(TEMPERATURES):
             path = folder / f"temp_{i}.txt"
             if not path.is_file():
-                raise RuntimeError(f"ngspice wrote nothing at {corner}, {temperature} C:\n{result.stdout[-2000:]}")
+                raise RuntimeError(f"ngspice wrote nothing at {corner}, {temperature} C:\n{output[-2000:]}")
             point = read_point(path)
             for index, width, length in instances():
                 current = abs(point.get(f"i(v{index})", 0.0))
@@ -165,7 +116,7 @@ def main():
     for corner in CORNERS:
         try:
             resistances = run_corner(corner)
-        except (RuntimeError, ValueError) as error:
+        except (RuntimeError, ValueError, SweepError) as error:
             print(f"res_sweep: {error}", file=sys.stderr)
             return 1
         corner_rows, corner_worst = fit_corner(corner, resistances)

@@ -7,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "towpath.limits.toml"
+# Rows stated on the extracted core, printed as extracted / schematic when a schematic run is given
+SIDE_BY_SIDE = ("transimpedance", "rise_time", "overshoot", "output_noise", "loop_damping", "postamp_phase_margin")
 VALUES = ROOT / "build" / "signoff" / "towpath" / "spec" / "values.csv"
 
 
@@ -35,19 +37,12 @@ def worst(row, values):
     return sorted(set([min(values), max(values)]))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Print the specification rows of a signoff run as a table by corner")
-    parser.add_argument("values", nargs="?", default=str(VALUES), help="values.csv of a signoff run")
-    arguments = parser.parse_args()
-
-    limits = tomllib.loads(LIMITS.read_text())
-    corners = [corner["name"] for corner in limits["corner"]]
+def read_values(path, corners):
     try:
-        with open(arguments.values, newline="") as handle:
+        with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
     except OSError as error:
         sys.exit(f"results_table: {error}")
-
     found = defaultdict(lambda: defaultdict(list))
     for record in records:
         corner = record["where"].split()[0].rstrip(",")
@@ -57,6 +52,19 @@ def main():
             found[record["row"]][corner].append(float(record["value"]))
         except ValueError:
             sys.exit(f"results_table: unparsed value in {record}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print the specification rows of a signoff run as a table by corner")
+    parser.add_argument("values", nargs="?", default=str(VALUES), help="values.csv of a signoff run")
+    parser.add_argument("--schematic", help="values.csv of a schematic run, printed beside the rows that it holds")
+    arguments = parser.parse_args()
+
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    found = read_values(arguments.values, corners)
+    schematic = read_values(arguments.schematic, corners) if arguments.schematic else {}
 
     print("| Row | Limit | " + " | ".join(corners) + " |")
     print("|---|---|" + "---|" * len(corners))
@@ -65,7 +73,11 @@ def main():
         for corner in corners:
             values = found.get(row["name"], {}).get(corner)
             if values:
-                cells.append(" to ".join(f"{value:.4g}" for value in worst(row, values)))
+                text = " to ".join(f"{value:.4g}" for value in worst(row, values))
+                beside = schematic.get(row["name"], {}).get(corner) if row["name"] in SIDE_BY_SIDE else None
+                if beside:
+                    text += " / " + " to ".join(f"{value:.4g}" for value in worst(row, beside))
+                cells.append(text)
             elif row["name"] not in found:
                 cells.append("not built")
             elif "corners" in row and corner not in row["corners"]:

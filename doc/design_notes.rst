@@ -95,3 +95,8 @@ Compression at the 50 uA pulse, second and third tries
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stretch row at tt was 8.49 % low at 50 uA on the first cut (first try, CI run of commit 4e42012). The headroom changes of the second cut brought it to 3.32 % (second try, ``signoff sim`` on the working tree of commit 96b45f2), still over the 3 % goal. The linearity bench's margins, rerun with 50 uA held at the input, showed the post-amplifier's input-side pair device 18 mV into triode: the pulse raises its source with tia_out while its drain, held by RDL at the difference of the folded source and the pair current, falls as the pair takes more current. We widened the input-side folded source by 8 %, which raises that drain from 0.8 to about 0.95 V at the baseline, and the bench gives 0.51 % at 20 uA and 0.26 % low at 50 uA at tt (third try, exploration on commit 96b45f2 with that change).
+
+Layout script
+~~~~~~~~~~~~~
+
+Three faults were met while the core was drawn, each caught by the script's own checks or by signoff. A copy of the bias block's GDS drawn before the pcasc resistor was shortened failed LVS on that resistor's length until ``make layout`` drew it again, so the GDS is always rebuilt before a check and never committed. Widening the input-side folded source to 97.55 um made the interleaving helper choose fingers of 2.57 um, under the 2.7 um that three source and drain straps need, and ``make layout`` stopped; the helper now takes a least finger width and splits the rounding between the two devices, and the schematic width was set to 98.35 um so that the 15 and 11 finger pairs draw both devices exactly. The first merge of the TIA's drop placement compared rounded with unrounded coordinates, so drops of the three parts of Ip that should share a column looked like partial overlaps and were pushed aside; comparing both rounded puts them back on shared columns. The top-level channel on the left of the stacked blocks replaces the plan's row of blocks, because every block brings its ports to its left edge and one channel of vertical tracks then reaches all of them.

@@ -55,7 +55,7 @@ The core is 277 x 300 um (83,100 um2), drawn by `make layout` on commit 8aed547 
 
 Each cell gives the row's worst point at that corner (dark current 0 and 5 uA where the row names both). Where a cell holds two figures, the first is on the extracted core and the second on the schematic core; every other figure is on the extracted core, except the linearity row, which the specification states on the schematic and whose bench instantiates the core's schematic blocks. The mismatch rows run 16 samples at tt, ss_cold_low and ff_hot_high, and "not held here" marks a corner where a row is not stated.
 
-Run: the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME on a clean clone of main at commit 8aed547, beside a copy of shared), which ended SIGNOFF OPEN for towpath (spec 13 of 22 items passed, the nine failing items being the rows of the parts not built yet) and SIGNOFF PASS for core, and took 21 min 11 s. The schematic figures are `signoff sim signoff/towpath.toml ac pulse noise stability --schematic` at the five corners on the same circuits. The table is printed by `make results` (scripts/results_table.py with `--schematic`). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
+Run: the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME on a clean clone of main at commit 8aed547, beside a copy of shared), which ended SIGNOFF OPEN for towpath (spec 13 of 22 items passed, the nine failing items being the rows of the parts not built yet) and SIGNOFF PASS for core, and took 21 min 11 s. The same run on commit 8b2f2d5, which changes only documents and scripts outside the benches, gave the same table in 21 min 19 s. The core's own row (signoff/core.toml) is 80.30, 79.11, 78.24, 78.85 and 82.13 dBohm at the five corners in that order. The schematic figures are `signoff sim signoff/towpath.toml ac pulse noise stability --schematic` at the five corners on the same circuits. The table is printed by `make results` (scripts/results_table.py with `--schematic`). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
 
 ## Sign-off
 

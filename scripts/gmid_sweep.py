@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kitsweep import SweepError, model_header, ran
+from kitsweep import SweepError, model_header, ran, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "tables" / "gmid"
@@ -80,15 +80,6 @@ def deck(corner):
     return "\n".join(lines)
 
 
-def read_sweep(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-    if not rows or any(len(row) != len(names) for row in rows):
-        raise RuntimeError(f"{path}: incomplete sweep data")
-    return {name: [row[i] for row in rows] for i, name in enumerate(names)}
-
-
 def run_corner(corner):
     with ran(deck(corner), f"gmid_{corner}_") as (folder, output):
         sweeps = {}
@@ -96,7 +87,7 @@ def run_corner(corner):
             path = folder / f"sweep_{vds}.txt"
             if not path.is_file():
                 raise RuntimeError(f"ngspice wrote no sweep at {corner}, vds {vds}:\n{output[-2000:]}")
-            sweeps[vds] = read_sweep(path)
+            sweeps[vds] = read_columns(path)
     return sweeps
 
 

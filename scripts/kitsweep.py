@@ -59,3 +59,13 @@ def ran(deck, prefix):
         if result.returncode != 0:
             raise SweepError(f"ngspice failed on {prefix.rstrip('_')}:\n{result.stderr[-2000:]}")
         yield folder, result.stdout
+
+
+def read_columns(path):
+    """A wrdata file with vector names, as one list of values for each name."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise SweepError(f"{path}: incomplete sweep data")
+    return {name: [row[i] for row in rows] for i, name in enumerate(names)}

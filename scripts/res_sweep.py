@@ -3,7 +3,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from kitsweep import SweepError, model_header, ran
+from kitsweep import SweepError, model_header, ran, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "tables" / "res" / "res_high_po.csv"
@@ -48,12 +48,10 @@ def deck(corner):
 
 
 def read_point(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        rows = [[float(value) for value in line.split()] for line in handle if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != len(names):
-        raise RuntimeError(f"{path}: expected one operating point, found {len(rows)} rows")
-    return dict(zip(names, rows[0]))
+    columns = read_columns(path)
+    if any(len(values) != 1 for values in columns.values()):
+        raise RuntimeError(f"{path}: expected one operating point")
+    return {name: values[0] for name, values in columns.items()}
 
 
 def run_corner(corner):

@@ -22,10 +22,12 @@ en          input     logic             a rising edge requests a calibration
 done        output    logic             high once the code is final
 =========== ========= ================= ==============================================
 
+The levels of ``in`` and ``iref`` are those at tt in CI.
+
 Operation
 ---------
 
-The regulated common-gate stage holds ``in`` near 0.53 V and passes the SiPM current into RL (8 kOhm) at ``tia_out``. M1 carries the 133 uA sink current less the input current, and the booster M2 (390 uA) with R2 and C2 places the input pole pair near 58 MHz with a damping of 0.60 at tt. The post-amplifier is a two-stage amplifier in non-inverting feedback with a gain of 36/25 from one unit resistor, so the follower's gate-source voltage and the pair's gm leave both the gain and the output level, and the trimmed ``tia_out`` sits at vref/1.44 = 0.76 V.
+The regulated common-gate stage holds ``in`` near 0.53 V at tt (CI) and passes the SiPM current into RL (8 kOhm) at ``tia_out``. M1 carries the 133 uA sink current less the input current, and the booster M2 (390 uA) with R2 and C2 places the input pole pair near 58 MHz with a damping of 0.60 at tt (CI). The post-amplifier is a two-stage amplifier in non-inverting feedback with a gain of 36/25 from one unit resistor, so the follower's gate-source voltage and the pair's gm leave both the gain and the output level, and the trimmed ``tia_out`` sits at vref/1.44 = 0.76 V.
 
 The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.35 uA into ``tia_out``, 10.8 mV a step at ``out`` at tt (681 mV from code 0 to 63, CI), and the half cell adds half a step after the search to centre the residual error.
 

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/towpath.toml
 
-.PHONY: all deps tables cosim sim plots results layout crossings test clean
+.PHONY: all deps tables cosim sim plots results layout crossings records test clean
 
 all: cosim
 
@@ -38,6 +38,14 @@ crossings: cosim layout
 	signoff sim benches/crossings.toml ac stability noise pulse linearity channel --corner $(CROSSINGS) \
 		--samples 0 -j $(or $(JOBS),4) --out build/crossings > build/crossings.log 2>&1 || true
 	$(PYTHON) scripts/crossings_table.py build/crossings
+
+# Long records on the model: the model bench fits it at the five corners, then scripts/records.py
+# runs the linearity, the noise spectrum and the calibration over every code on it (doc/records.rst)
+CORNERS := tt,ss_hot_low,ss_cold_low,ff_cold_low,ff_hot_high
+records: cosim layout
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner $(CORNERS) -j $(or $(JOBS),4) --out build/records > build/records.log 2>&1
+	$(PYTHON) scripts/records.py build/records --output doc/records.rst
 
 # Prints the specification table by corner and the trim table from the last signoff run
 results:

@@ -2,14 +2,14 @@
 
 * UNIT CELL
 .subckt dac_unit vdd vss out ref steer dump
-XS cell ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; gm/ID 8 at L 4, 0.92 uA
+XS cell ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; L 4 for matching, an eighth of the 10.2 uA reference line, 1.29 uA at tt
 XON out steer cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; switch in triode, small drain at tia_out
 XOFF vss dump cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; matches XON
 .ends dac_unit
 
 * HALF-LSB CELL
 .subckt dac_half vdd vss out ref steer dump
-XS cell ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.525 l=4 ad=0.44 as=0.44 pd=3.63 ps=3.63 ; half the unit width, 0.46 uA
+XS cell ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.525 l=4 ad=0.44 as=0.44 pd=3.63 ps=3.63 ; half the unit width, 0.68 uA at tt (0.53 LSB)
 XON out steer cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; as in the unit
 XOFF vss dump cell vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; as in the unit
 .ends dac_half
@@ -49,7 +49,7 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1
 .subckt dac vdd vss code5 code4 code3 code2 code1 code0 half out ref
 
 * REFERENCE DIODE
-XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; unit, 8 in parallel take 7.36 uA
+XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; unit, 8 in parallel take the reference line's 10.2 uA
 XR2 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; unit
 XR3 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; unit
 XR4 ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.05 l=4 ad=0.88 as=0.88 pd=6.68 ps=6.68 ; unit

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+import argparse
+import importlib.util
+import json
+import math
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from towpath.logic import LogicError, read_setup  # noqa: E402
+from towpath.measure import MeasureError, crossing, find_pulses, gain_errors_pct, step_response, value_at  # noqa: E402
+from towpath.waveform import WaveformError, read  # noqa: E402
+
+CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_low", "ff_hot_high")
+MODEL_PARAMETERS = (
+    "tz", "fn", "zeta", "fp", "swing", "offset", "step", "half_step", "noise_white", "noise_flicker",
+)
+PULSES_UA = (1, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100)
+PULSE_PERIOD = 600e-9      # s, one pulse each
+PULSE_WIDTH = 300e-9       # s, plateau
+BASELINE_SPAN = 50e-9      # s before each onset
+POSITIONS = (0.2, 0.5, 0.8)  # of a step below each decision level, the untrimmed offsets of each code
+SPECTRUM_POINTS = (1e3, 1e4, 1e5, 1e6, 1e7, 3e7, 1e8, 3e8, 1e9)  # Hz
+
+
+class RecordError(Exception):
+    pass
+
+
+def parameters(fit_base, corner):
+    path = fit_base / "spec" / "model" / corner / "model_params.json"
+    try:
+        values = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no fitted parameters (run the model bench at {corner} first)") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path}: not JSON ({error})") from None
+    missing = [name for name in MODEL_PARAMETERS if name not in values]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    return {name: float(values[name]) for name in MODEL_PARAMETERS}
+
+
+def model_card(values):
+    fields = " ".join(f"{name}={values[name]:.8g}" for name in MODEL_PARAMETERS)
+    return f".model channel_model towpath_channel {fields}"
+
+
+def run_deck(deck, osdi, name):
+    with tempfile.TemporaryDirectory(prefix=f"records_{name}_") as folder:
+        folder = Path(folder)
+        (folder / "deck.sp").write_text(deck.replace("OSDI_FILE", str(osdi)))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
+            raise RecordError(f"ngspice failed on {name}:\n{(result.stdout + result.stderr)[-2000:]}")
+        return folder, result.stdout, {path.name: path.read_text() for path in folder.glob("*.txt")}
+
+
+def compile_model(folder):
+    osdi = folder / "towpath_channel.osdi"
+    result = subprocess.run(
+        ["openvaf", str(ROOT / "models" / "towpath_channel.va"), "-o", str(osdi)], capture_output=True, text=True
+    )
+    if result.returncode != 0 or not osdi.is_file():
+        raise RecordError(f"openvaf failed:\n{result.stdout}{result.stderr}")
+    return osdi
+
+
+# LINEARITY
+
+def linearity(values, osdi):
+    points = []
+    for index, peak in enumerate(PULSES_UA):
+        onset = 100e-9 + index * PULSE_PERIOD
+        points += [(onset, 0), (onset + 2e-9, peak), (onset + 2e-9 + PULSE_WIDTH, peak), (onset + 4e-9 + PULSE_WIDTH, 0)]
+    source = " ".join(f"{time:.6g} {current}u" for time, current in points)
+    stop = 100e-9 + len(PULSES_UA) * PULSE_PERIOD
+    deck = f"""towpath-sipm model, pulse train
+{model_card(values)}
+Vdd vdd 0 1.8
+Cdet in 0 30p
+Isipm 0 sipm PWL({source})
+Vsipm sipm in 0
+Nchannel vdd 0 in out code code code code code code code channel_model
+Vcode code 0 0
+Cload out 0 1p
+.control
+pre_osdi OSDI_FILE
+save v(out) i(vsipm)
+tran 0.5n {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.txt v(out) i(vsipm)
+.endc
+.end
+"""
+    folder, _, files = run_deck(deck, osdi, "linearity")
+    path = Path(tempfile.mkdtemp(prefix="records_linearity_")) / "linearity.txt"
+    path.write_text(files.get("linearity.txt", ""))
+    waveform = read(path, required=("v(out)", "i(vsipm)"))
+    t, out, current = waveform.time, waveform["v(out)"], waveform["i(vsipm)"]
+    steps = [step_response(t, out, current, pulse, baseline_span=BASELINE_SPAN) for pulse in find_pulses(t, current, floor=0.005)]
+    if len(steps) != len(PULSES_UA):
+        raise RecordError(f"{len(steps)} pulses found in the model's record, {len(PULSES_UA)} driven")
+    reference = steps[0]
+    gain = (reference.settled - reference.baseline) / reference.input_step
+    errors = gain_errors_pct(
+        [step.input_step for step in steps[1:]], [step.settled - step.baseline for step in steps[1:]], gain
+    )
+    return {peak: error for peak, error in zip(PULSES_UA[1:], errors)}
+
+
+# NOISE
+
+def spectrum(values, osdi):
+    deck = f"""towpath-sipm model, output noise
+{model_card(values)}
+Vdd vdd 0 1.8
+Cdet in 0 30p
+Isipm 0 in dc 0 ac 1
+Nchannel vdd 0 in out code code code code code code code channel_model
+Vcode code 0 0
+Cload out 0 1p
+.control
+pre_osdi OSDI_FILE
+noise v(out) Isipm dec 50 1k 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata spectrum.txt onoise_spectrum
+setplot noise2
+noise v(out) Isipm dec 50 1k 500meg
+setplot noise4
+print onoise_total
+.endc
+.end
+"""
+    _, stdout, files = run_deck(deck, osdi, "noise")
+    lines = [line for line in files.get("spectrum.txt", "").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError("the model's noise run wrote no spectrum")
+    frequency, density = [], []
+    for line in lines[1:]:
+        fields = line.split()
+        frequency.append(float(fields[0]))
+        density.append(float(fields[1]))
+    totals = [line.split("=")[1] for line in stdout.splitlines() if line.strip().startswith("onoise_total")]
+    if not totals:
+        raise RecordError("the model's noise run printed no onoise_total")
+    points = {}
+    for target in SPECTRUM_POINTS:
+        index = min(range(len(frequency)), key=lambda i: abs(math.log(frequency[i] / target)))
+        points[target] = density[index]
+    band = 0.0
+    for index in range(1, len(frequency)):
+        band += 0.5 * (density[index] ** 2 + density[index - 1] ** 2) * (frequency[index] - frequency[index - 1])
+    return {"density": points, "total_1g": math.sqrt(band), "total_500m": float(totals[-1])}
+
+
+
+# CALIBRATION
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def supplies():
+    corners = tomllib.loads((ROOT / "signoff" / "towpath.limits.toml").read_text())["corner"]
+    return {corner["name"]: float(corner["vdd"]) for corner in corners}
+
+
+def calibration(values, supply):
+    """Every code from 0 to 63 and the ends beyond, searched by the logic in d_cosim on the model."""
+    bench = logic_bench()
+    bench.SUPPLY = supply
+
+    # The untrimmed offset is set by a DC input current, so the output limit is lifted as in the logic bench
+    parameters = {name: values[name] for name in ("tz", "fn", "zeta", "fp", "offset", "step", "half_step")}
+    parameters["swing"] = 10.0
+    planned = [(f"code_{code:02d}_at_{round(100 * share)}", code + share, bench.CALIBRATION["en"], [],
+                bench.CALIBRATION["length"])
+               for code in ((k * bench.ORDER_STRIDE) % 64 for k in range(64)) for share in POSITIONS]
+    planned += [(name, position, bench.CALIBRATION["en"], [], bench.CALIBRATION["length"])
+                for name, position in bench.BEYOND.items()]
+
+    with tempfile.TemporaryDirectory(prefix="records_calibration_") as folder:
+        folder = Path(folder)
+        try:
+            outcomes = bench.simulate(folder, parameters, planned, saved=("out", "vref"))
+        except bench.BenchError as error:
+            raise RecordError(str(error)) from None
+        setup = read_setup(folder / "cases.json")
+        waveform = read(folder / "logic.txt", required=("v(out)", "v(vref)", "v(en)", "v(done)"))
+    t = waveform.time
+    logic = supply / 2
+    results = []
+    for case, outcome in zip(setup.cases, outcomes, strict=True):
+        enabled = crossing(t, waveform["v(en)"], logic, 1, start=case.start, stop=case.stop, what=f"en in {case.name}")
+        done = crossing(t, waveform["v(done)"], logic, 1, start=enabled, stop=case.stop, what=f"done in {case.name}")
+        settled = case.stop - 100e-9
+        residual = value_at(t, waveform["v(out)"], settled) - value_at(t, waveform["v(vref)"], settled)
+        untrimmed = values["offset"] + 32 * values["step"] + values["tz"] * case.current - bench.VREF
+        results.append({
+            "case": case.name,
+            "untrimmed_mv": 1e3 * untrimmed,
+            "expected": outcome.code,
+            "failed": bool(outcome.problems),
+            "problems": outcome.problems,
+            "residual_mv": 1e3 * residual,
+            "time_ns": 1e9 * (done - enabled),
+        })
+    return results
+
+
+# REPORT
+
+def commit():
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if described.returncode != 0:
+        raise RecordError(f"git describe failed: {described.stderr.strip()}")
+    return described.stdout.strip()
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def report(version, fits, linearities, spectra, calibrations, limits):
+    lines = [
+        "Long records on the model",
+        "==========================",
+        "",
+        "Every figure on this page comes from the Verilog-A model (models/towpath_channel.va), fitted at each corner "
+        "by the model bench from the extracted core and the dac alone, and simulated in ngspice. None of them is a "
+        f"transistor figure. They were made by ``make records`` on commit {version}, which runs the model bench at "
+        "the five corners and then scripts/records.py. A figure outside the specification's limit is marked as a miss "
+        "and kept.",
+        "",
+        "Fitted parameters",
+        "-----------------",
+        "",
+    ]
+    lines += table(
+        ["Corner", "tz (kOhm)", "fn (MHz)", "zeta", "fp (MHz)", "swing (V)", "offset (V)", "step (mV)", "half (mV)",
+         "white (nV/rtHz)", "flicker (V^2)"],
+        [[corner, f"{v['tz'] / 1e3:.3f}", f"{v['fn'] / 1e6:.1f}", f"{v['zeta']:.3f}", f"{v['fp'] / 1e6:.1f}",
+          f"{v['swing']:.3f}", f"{v['offset']:.4f}", f"{1e3 * v['step']:.2f}", f"{1e3 * v['half_step']:.2f}",
+          f"{1e9 * math.sqrt(v['noise_white']):.0f}", f"{v['noise_flicker']:.3g}"] for corner, v in fits.items()],
+    )
+
+    lines += [
+        "Linearity, 1 to 100 uA",
+        "----------------------",
+        "",
+        "A train of 300 ns pulses with 2 ns edges into 30 pF, each settled step held against the 1 uA pulse's "
+        "transimpedance. The specification's stretch row asks for 3 % up to 50 uA at tt, on the schematic; the model "
+        "limits the output with the knee fitted to the core's DC transfer, so the record shows where that knee sits.",
+        "",
+    ]
+    header = ["Corner"] + [f"{peak} uA (%)" for peak in PULSES_UA[1:]]
+    rows = []
+    for corner, errors in linearities.items():
+        rows.append([corner] + [f"{errors[peak]:.2f}" for peak in PULSES_UA[1:]])
+    lines += table(header, rows)
+    for corner, errors in linearities.items():
+        up_to_50 = max(abs(errors[peak]) for peak in PULSES_UA[1:] if peak <= 50)
+        if up_to_50 > limits["linearity"]:
+            held = "a miss, kept" if corner == "tt" else "the row is stated at tt only, so this is recorded, not judged"
+            lines.append(f"- {corner}: {up_to_50:.2f} % up to 50 uA on the model, over the stretch row's "
+                         f"{limits['linearity']:g} % ({held}).")
+    lines.append("")
+
+    lines += [
+        "Output noise spectrum, 1 kHz to 1 GHz",
+        "-------------------------------------",
+        "",
+        "The model's .noise at out, with 30 pF at in and 1 pF at out. Densities in nV/rtHz.",
+        "",
+    ]
+    header = ["Corner"] + [frequency_name(f) for f in SPECTRUM_POINTS] + ["1 kHz to 500 MHz (mV)", "1 kHz to 1 GHz (mV)"]
+    rows = []
+    for corner, record in spectra.items():
+        rows.append([corner] + [f"{1e9 * record['density'][f]:.3g}" for f in SPECTRUM_POINTS]
+                    + [f"{1e3 * record['total_500m']:.3f}", f"{1e3 * record['total_1g']:.3f}"])
+    lines += table(header, rows)
+    for corner, record in spectra.items():
+        if 1e3 * record["total_500m"] > limits["noise"]:
+            lines.append(f"- {corner}: {1e3 * record['total_500m']:.3f} mV rms on the model, over the "
+                         f"{limits['noise']:g} mV limit (a miss, kept).")
+    lines.append("")
+
+    lines += [
+        "Calibration over every code",
+        "---------------------------",
+        "",
+        "The search logic in d_cosim trims the model at each corner's supply, three times for every code from 0 to 63 "
+        "(untrimmed offsets 0.2, 0.5 and 0.8 of a step from the decision level, set by a DC input current) and "
+        "four times beyond the ends. The model's output limit is lifted for these runs, so the input acts as a pure "
+        "offset. The residual is out - vref after the half cell, and offsets beyond the ends leave the residual "
+        "that the range allows.",
+        "",
+    ]
+    header = ["Corner", "Cases", "Codes reached", "Failed", "Untrimmed offsets (mV)", "Residual in range (mV)",
+              "Residual beyond the ends (mV)", "Calibration time (ns)"]
+    rows = []
+    for corner, results in calibrations.items():
+        inside = [r for r in results if r["case"].startswith("code_")]
+        beyond = [r for r in results if not r["case"].startswith("code_")]
+        failed = [r for r in results if r["failed"]]
+        rows.append([
+            corner, str(len(results)), f"{len({r['expected'] for r in results})} (0 to 63)", str(len(failed)),
+            f"{min(r['untrimmed_mv'] for r in results):.0f} to {max(r['untrimmed_mv'] for r in results):.0f}",
+            f"{min(r['residual_mv'] for r in inside):.2f} to {max(r['residual_mv'] for r in inside):.2f}",
+            f"{min(r['residual_mv'] for r in beyond):.1f} to {max(r['residual_mv'] for r in beyond):.1f}",
+            f"{max(r['time_ns'] for r in results):.0f}",
+        ])
+    lines += table(header, rows)
+    for corner, results in calibrations.items():
+        for r in results:
+            if r["failed"]:
+                lines.append(f"- {corner}, case {r['case']}: {'; '.join(r['problems'])} (a miss, kept).")
+            if r["case"].startswith("code_") and abs(r["residual_mv"]) > limits["baseline"]:
+                lines.append(f"- {corner}, case {r['case']}: residual {r['residual_mv']:.1f} mV over the "
+                             f"{limits['baseline']:g} mV limit (a miss, kept).")
+            if r["time_ns"] > limits["calibration"]:
+                lines.append(f"- {corner}, case {r['case']}: calibration {r['time_ns']:.0f} ns over the "
+                             f"{limits['calibration']:g} ns limit (a miss, kept).")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def frequency_name(frequency):
+    for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if frequency >= scale:
+            return f"{frequency / scale:g} {unit}"
+    return f"{frequency:g} Hz"
+
+
+def spec_limits():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "towpath.limits.toml").read_text())["spec"]}
+    return {
+        "linearity": rows["linearity"]["max"],
+        "noise": rows["output_noise"]["max"],
+        "baseline": rows["baseline_error"]["max"],
+        "calibration": rows["calibration_time"]["max"],
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Long records on the model at the five corners")
+    parser.add_argument("fits", type=Path, help="signoff sim folder of the model bench at the five corners")
+    parser.add_argument("--output", type=Path, required=True)
+    arguments = parser.parse_args()
+
+    version = commit()
+    supply = supplies()
+    limits = spec_limits()
+    fits, linearities, spectra, calibrations = {}, {}, {}, {}
+    with tempfile.TemporaryDirectory(prefix="records_model_") as folder:
+        osdi = compile_model(Path(folder))
+        for corner in CORNERS:
+            fits[corner] = parameters(arguments.fits, corner)
+            linearities[corner] = linearity(fits[corner], osdi)
+            spectra[corner] = spectrum(fits[corner], osdi)
+            calibrations[corner] = calibration(fits[corner], supply[corner])
+            print(f"{corner}: records made", file=sys.stderr)
+    arguments.output.write_text(report(version, fits, linearities, spectra, calibrations, limits))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, LogicError, MeasureError, WaveformError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        sys.exit(1)

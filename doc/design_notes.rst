@@ -100,3 +100,33 @@ Layout script
 ~~~~~~~~~~~~~
 
 Three faults were met while the core was drawn, each caught by the script's own checks or by signoff. A copy of the bias block's GDS drawn before the pcasc resistor was shortened failed LVS on that resistor's length until ``make layout`` drew it again, so the GDS is always rebuilt before a check and never committed. Widening the input-side folded source to 97.55 um made the interleaving helper choose fingers of 2.57 um, under the 2.7 um that three source and drain straps need, and ``make layout`` stopped; the helper now takes a least finger width and splits the rounding between the two devices, and the schematic width was set to 98.35 um so that the 15 and 11 finger pairs draw both devices exactly. The first merge of the TIA's drop placement compared rounded with unrounded coordinates, so drops of the three parts of Ip that should share a column looked like partial overlaps and were pushed aside; comparing both rounded puts them back on shared columns. The top-level channel on the left of the stacked blocks replaces the plan's row of blocks, because every block brings its ports to its left edge and one channel of vertical tracks then reaches all of them.
+
+Model, logic bench and flow
+---------------------------
+
+The runs below were made with ``signoff sim`` on the working tree that became commit 4aea996, while the model bench, the logic bench and the flow script were written.
+
+Output limit of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model first limited its output with swing tanh(x/swing), fitted to the core's DC transfer of out against the input current. At tt that law fell 12 % short at 50 uA, where the core is within 0.5 % of linear, because the core stays linear up to its limit and then clips. The model now uses x/(1 + (x/swing)^16)^(1/16), a sharp knee, which is 0.3 % short there.
+
+Post-amplifier pole absorbing excess phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A least-squares fit of the pole pair and one more pole to the core's complex response lowered the post-amplifier pole to take up the phase of the core's higher poles and wiring, and the model's step then rose 5 to 15 % slower than the core's 1 uA step at four corners, twice that at ff_hot_high. The fit now carries an excess delay of its own (1 to 1.9 ns, printed as delay_ns), which the model leaves out, and the rise agrees within 2 to 5 % at the three corners compared. The fitted post-amplifier pole still lies at 17 to 33 MHz, below the pair, because the core's small-signal response is slower than its 20 uA pulse (design review, finding 27).
+
+Logic bench cases near the output limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench sets each case's untrimmed offset with a DC input current of up to 0.4 V times the transimpedance, and computes the expected code from the linear baseline. When the model's limit changed from tanh to the knee above, 16 cases failed although the logic was right, because the expected codes no longer matched the limited output. The bench now lifts the limit (swing of 10 V) so the input acts as a pure offset, and refuses any case whose input term passes a tenth of swing.
+
+A DAC slip that the agreement row can't see
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The planted fault that gives bit 4 of the DAC an 8-unit group moved the model's step from 13.41 to 11.67 mV at tt and its calibrated code, but model_agreement stayed at 0.06 to 0.54 dB, because the transimpedance does not depend on the DAC. The model's baseline is a straight line in the code, so the model bench now prints the DAC's largest departure from that line (dac_line_error_lsb, 3e-5 LSB on the design), and the project's row model_dac_line holds it to 0.1 LSB. The fault gives 6.34 LSB at every corner.
+
+Clock period handed to synthesis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stock flow passes the SDC's clock period to ABC as picoseconds, so the 100 ns clock was read as 100 ps during synthesis. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 100000.

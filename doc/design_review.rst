@@ -200,3 +200,31 @@ Findings of the review of the first landed channel
      - a res_high_po table from a kit sweep (scripts/res_sweep.py), each resistor's comment giving the value that the model draws
      - tables/res, comments, tests/test_restable.py
      - done. The kit's model here draws 995 Ohm/um and 963 Ohm of ends for the 0.35 um bar, not the review's 1112 and 590; the first cut's comments already matched the model within 0.3 % except the comparator's kickback resistors (5.04 kOhm)
+
+Findings of the model fit
+-------------------------
+
+The model bench fits the core's small-signal response at every corner, and these findings come from reading those fits. They were not part of a review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - State
+   * - 27
+     - a 1 uA pulse on the channel with the extracted core rises in 17.4 ns at ss_cold_low and 9.9 ns at tt, while the 20 uA pulse rises in 9.7 and 8.6 ns. The post-amplifier's closed-loop gain is 1.27 to 1.33 against 36/25 = 1.44 (a loop gain of 7.6 to 11), it sags by 7 % between 1 and 20 MHz, and tia_out alone falls 3 dB at 24 MHz at ss_cold_low (34 MHz at tt), so a small step creeps to its final level
+     - serious
+     - none in this cut. The next cut should raise the post-amplifier's loop gain (folded sources long or cascoded, so that RD sets the load) and lower the capacitance on tia_out (the Ip source and cascode, 372 and 110 um wide)
+     - a copy of the pulse bench with a 1 uA pulse (``signoff sim`` at tt and ss_cold_low on commit 4aea996, outside CI); the model's pulse record (doc/records.rst); AC of the model bench's core deck, tia_out and out against tia_out, at the five corners
+     - open. No row fails, because the specification states the rise for a 20 uA pulse, and the model (fitted to the small-signal response) rises in 10.5 ns at tt and 19.5 ns at ss_cold_low
+   * - 28
+     - the dac's comments gave the first cut's 0.92 uA unit; the fit reads 1.27 to 1.30 uA, and the half cell gives 0.53 LSB rather than 0.5
+     - minor
+     - comments set to the fitted currents. The half cell's extra 0.03 LSB moves the centred residual by under 0.5 mV
+     - model bench (dac_step_ua, dac_half_ua) at every corner (CI)
+     - done

@@ -112,7 +112,8 @@ wrdata linearity.txt v(out) i(vsipm)
     errors = gain_errors_pct(
         [step.input_step for step in steps[1:]], [step.settled - step.baseline for step in steps[1:]], gain
     )
-    return {peak: error for peak, error in zip(PULSES_UA[1:], errors)}
+    pulses = {peak: (1e9 * step.rise, step.overshoot_pct) for peak, step in zip(PULSES_UA, steps) if peak in (1, 20)}
+    return {peak: error for peak, error in zip(PULSES_UA[1:], errors)}, pulses
 
 
 # NOISE
@@ -237,7 +238,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def report(version, fits, linearities, spectra, calibrations, limits):
+def report(version, fits, linearities, pulses, spectra, calibrations, limits):
     lines = [
         "Long records on the model",
         "==========================",
@@ -272,7 +273,7 @@ def report(version, fits, linearities, spectra, calibrations, limits):
     header = ["Corner"] + [f"{peak} uA (%)" for peak in PULSES_UA[1:]]
     rows = []
     for corner, errors in linearities.items():
-        rows.append([corner] + [f"{errors[peak]:.2f}" for peak in PULSES_UA[1:]])
+        rows.append([corner] + [fixed(errors[peak]) for peak in PULSES_UA[1:]])
     lines += table(header, rows)
     for corner, errors in linearities.items():
         up_to_50 = max(abs(errors[peak]) for peak in PULSES_UA[1:] if peak <= 50)
@@ -281,6 +282,22 @@ def report(version, fits, linearities, spectra, calibrations, limits):
             lines.append(f"- {corner}: {up_to_50:.2f} % up to 50 uA on the model, over the stretch row's "
                          f"{limits['linearity']:g} % ({held}).")
     lines.append("")
+
+    lines += [
+        "Pulse response",
+        "--------------",
+        "",
+        "Rise (10 to 90 %) and overshoot of the 1 uA and 20 uA pulses of the same train. The model is fitted to the "
+        "core's small-signal response, so both pulses rise alike on it. The specification's rows hold the 20 uA "
+        "pulse on the extracted core, which rises faster than its small-signal response (design review, finding 27), "
+        "so these figures describe the model and are not held to the rows' limits.",
+        "",
+    ]
+    lines += table(
+        ["Corner", "1 uA rise (ns)", "1 uA overshoot (%)", "20 uA rise (ns)", "20 uA overshoot (%)"],
+        [[corner, fixed(record[1][0]), fixed(record[1][1]), fixed(record[20][0]), fixed(record[20][1])]
+         for corner, record in pulses.items()],
+    )
 
     lines += [
         "Output noise spectrum, 1 kHz to 1 GHz",
@@ -341,6 +358,12 @@ def report(version, fits, linearities, spectra, calibrations, limits):
     return "\n".join(lines)
 
 
+def fixed(value, digits=2):
+    """value to digits decimals, with no minus sign on a printed zero"""
+    text = f"{value:.{digits}f}"
+    return text[1:] if float(text) == 0 and text.startswith("-") else text
+
+
 def frequency_name(frequency):
     for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
         if frequency >= scale:
@@ -367,16 +390,16 @@ def main():
     version = commit()
     supply = supplies()
     limits = spec_limits()
-    fits, linearities, spectra, calibrations = {}, {}, {}, {}
+    fits, linearities, pulses, spectra, calibrations = {}, {}, {}, {}, {}
     with tempfile.TemporaryDirectory(prefix="records_model_") as folder:
         osdi = compile_model(Path(folder))
         for corner in CORNERS:
             fits[corner] = parameters(arguments.fits, corner)
-            linearities[corner] = linearity(fits[corner], osdi)
+            linearities[corner], pulses[corner] = linearity(fits[corner], osdi)
             spectra[corner] = spectrum(fits[corner], osdi)
             calibrations[corner] = calibration(fits[corner], supply[corner])
             print(f"{corner}: records made", file=sys.stderr)
-    arguments.output.write_text(report(version, fits, linearities, spectra, calibrations, limits))
+    arguments.output.write_text(report(version, fits, linearities, pulses, spectra, calibrations, limits))
 
 
 if __name__ == "__main__":

@@ -29,13 +29,15 @@ def main():
     corners = sorted({folder.name for folder in (runs / "ac").iterdir() if folder.is_dir()})
     if not corners:
         sys.exit(f"trim_table: no ac runs in {runs}")
-    print("| Corner | Dark | Untrimmed (mV) | Sigma (mV) | Trim range (mV) | Step (mV) | Final code | "
+    print("| Corner | Dark | Untrimmed (mV) | Sigma (mV) | Trim range (mV) | Step near the code (mV) | Final code | "
           "Codes over the mismatch run | Sigma (codes) | Margin to 0 | Margin to 63 |")
     print("|---|---|---|---|---|---|---|---|---|---|---|")
     try:
         for corner in corners:
             trim_range = printed(figures(runs / "ac" / corner), "trim_range_mv", corner)
-            step = trim_range / LAST_CODE
+            # The trim range is clipped at the low codes where the post-amplifier runs out of input range, so
+            # the step is the model bench's, the dac's fitted step times the core's slope near the code
+            step = printed(figures(runs / "model" / corner), "step_mv", corner)
             for dark, label in DARK:
                 nominal_folder = runs / "channel" / f"{corner}_idark_{dark}"
                 nominal = figures(nominal_folder)

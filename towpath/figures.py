@@ -11,9 +11,9 @@ class FigureError(Exception):
 def figures(folder):
     """Every 'name = number' line that a run and its post script printed."""
     folder = Path(folder)
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).exists()]
+    logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
     if not logs:
-        raise FigureError(f"{folder}: no run.log or post.log")
+        raise FigureError(f"{folder}: no run.log, post.log or command.log")
     values = {}
     for path in logs:
         for line in path.read_text(errors="replace").splitlines():

@@ -16,6 +16,7 @@ from towpath.logic import (  # noqa: E402
     write_setup,
 )
 from towpath.measure import MeasureError  # noqa: E402
+from towpath.model_fit import FitError, compile_model  # noqa: E402
 from towpath.waveform import WaveformError, run_folder  # noqa: E402
 
 # MODEL PARAMETERS
@@ -82,10 +83,10 @@ def plans():
     return found
 
 
-def schedule(model, planned):
+def schedule(model, planned, supply=SUPPLY):
     """Cases and the PWL points of the input current, en and rst_n."""
     cases, current, en, rst_n = [], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
-    rst_n += [(POWER_ON_RESET * PERIOD, 0.0), (POWER_ON_RESET * PERIOD + EDGE, SUPPLY)]
+    rst_n += [(POWER_ON_RESET * PERIOD, 0.0), (POWER_ON_RESET * PERIOD + EDGE, supply)]
     start = FIRST_START * PERIOD
     for name, position, en_edges, rst_edges, length in planned:
         amperes = current_at(model, position)
@@ -93,7 +94,7 @@ def schedule(model, planned):
         for points, edges in ((en, en_edges), (rst_n, rst_edges)):
             for at, high in edges:
                 instant = start + at * PERIOD
-                points += [(instant, points[-1][1]), (instant + EDGE, SUPPLY * high)]
+                points += [(instant, points[-1][1]), (instant + EDGE, supply * high)]
         stop = start + length * PERIOD
         cases.append(Case(name, start, stop, amperes))
         start = stop
@@ -106,10 +107,10 @@ def pwl(points):
     return "PWL(" + "\n+ ".join(lines) + ")"
 
 
-def write_stimulus(path, model_parameters, current, en, rst_n, stop):
+def write_stimulus(path, model_parameters, current, en, rst_n, stop, supply):
     card = " ".join(f"{name}={value:.6g}" for name, value in model_parameters.items())
     path.write_text(
-        f".param supply={SUPPLY} vref={VREF}\n"
+        f".param supply={supply} vref={VREF}\n"
         f".model chanmodel towpath_channel {card}\n"
         f"Iin 0 in {pwl(current)}\n"
         f"Ven en_source 0 {pwl(en)}\n"
@@ -128,17 +129,16 @@ def run(command, log, folder):
         raise BenchError(f"{command[0]} failed: {line}; see {log}")
 
 
-def simulate(folder, parameters, planned, saved=()):
+def simulate(folder, parameters, planned, supply=SUPPLY, saved=()):
     """Runs the planned cases on the model with these parameters in folder, and checks each one."""
     library = ROOT / "build" / "cosim" / "sar_cosim.so"
     if not library.exists():
         raise BenchError(f"{library} is missing (make cosim)")
-    run(["openvaf", str(ROOT / "models" / "towpath_channel.va"), "-o", "towpath_channel.osdi"],
-        folder / "openvaf.log", folder)
+    compile_model(folder)
     model = ChannelModel.from_parameters(parameters)
-    cases, current, en, rst_n = schedule(model, planned)
-    write_setup(folder / "cases.json", SUPPLY, VREF, parameters, cases)
-    write_stimulus(folder / "logic_stimulus.sp", parameters, current, en, rst_n, cases[-1].stop + PERIOD)
+    cases, current, en, rst_n = schedule(model, planned, supply)
+    write_setup(folder / "cases.json", supply, VREF, parameters, cases)
+    write_stimulus(folder / "logic_stimulus.sp", parameters, current, en, rst_n, cases[-1].stop + PERIOD, supply)
     deck = (ROOT / "benches" / "logic.sp").read_text().replace("$ROOT", str(ROOT))
     extra = "".join(f" v({node})" for node in saved)
     deck = deck.replace(" v(done)\n", f" v(done){extra}\n")
@@ -177,7 +177,7 @@ def main():
 if __name__ == "__main__":
     try:
         figures = main()
-    except (BenchError, LogicError, WaveformError, MeasureError) as error:
+    except (BenchError, FitError, LogicError, WaveformError, MeasureError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in figures.items():

@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from towpath.model_fit import (  # noqa: E402
     FitError,
     baseline,
+    compile_model,
     fit_line,
     fit_noise,
     fit_response,
@@ -25,7 +26,6 @@ from towpath.model_fit import (  # noqa: E402
 from towpath.waveform import WaveformError, run_folder  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "models" / "towpath_channel.va"
 CHANNEL = ROOT / "circuits" / "channel.spice"
 
 REFERENCE = 1.1  # V, the fixture's vref
@@ -106,14 +106,6 @@ def simulate(deck, folder, required):
 
 def write_parameters(path, values):
     path.write_text("".join(f".param {name}={value:.9g}\n" for name, value in values.items()))
-
-
-def compile_model(folder):
-    target = folder / "towpath_channel.osdi"
-    result = subprocess.run(["openvaf", str(MODEL), "-o", str(target)], capture_output=True, text=True)
-    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not target.exists():
-        raise BenchError(f"openvaf failed on {MODEL}, see {folder / 'openvaf.log'}")
 
 
 def decibels(value):

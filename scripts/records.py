@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import importlib.util
 import json
 import math
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from towpath.logic import LogicError, read_setup  # noqa: E402
 from towpath.measure import MeasureError, crossing, find_pulses, gain_errors_pct, step_response, value_at  # noqa: E402
+from towpath.model_fit import FitError, compile_model  # noqa: E402
 from towpath.waveform import WaveformError, read  # noqa: E402
 
 CORNERS = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_low", "ff_hot_high")
@@ -51,29 +53,29 @@ def model_card(values):
     return f".model channel_model towpath_channel {fields}"
 
 
-def run_deck(deck, osdi, name):
-    with tempfile.TemporaryDirectory(prefix=f"records_{name}_") as folder:
-        folder = Path(folder)
-        (folder / "deck.sp").write_text(deck.replace("OSDI_FILE", str(osdi)))
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-            raise RecordError(f"ngspice failed on {name}:\n{(result.stdout + result.stderr)[-2000:]}")
-        return folder, result.stdout, {path.name: path.read_text() for path in folder.glob("*.txt")}
+@functools.cache
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def compile_model(folder):
-    osdi = folder / "towpath_channel.osdi"
-    result = subprocess.run(
-        ["openvaf", str(ROOT / "models" / "towpath_channel.va"), "-o", str(osdi)], capture_output=True, text=True
-    )
-    if result.returncode != 0 or not osdi.is_file():
-        raise RecordError(f"openvaf failed:\n{result.stdout}{result.stderr}")
-    return osdi
+def run_deck(deck, osdi, folder):
+    """Runs a deck in its own folder with the logic bench's error check, and returns ngspice's log."""
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(deck.replace("OSDI_FILE", str(osdi)))
+    bench = logic_bench()
+    try:
+        bench.run(["ngspice", "-b", "deck.sp"], folder / "ngspice.log", folder)
+    except bench.BenchError as error:
+        raise RecordError(str(error)) from None
+    return (folder / "ngspice.log").read_text(errors="replace")
 
 
 # LINEARITY
 
-def linearity(values, osdi):
+def linearity(values, osdi, folder):
     points = []
     for index, peak in enumerate(PULSES_UA):
         onset = 100e-9 + index * PULSE_PERIOD
@@ -99,10 +101,8 @@ wrdata linearity.txt v(out) i(vsipm)
 .endc
 .end
 """
-    folder, _, files = run_deck(deck, osdi, "linearity")
-    path = Path(tempfile.mkdtemp(prefix="records_linearity_")) / "linearity.txt"
-    path.write_text(files.get("linearity.txt", ""))
-    waveform = read(path, required=("v(out)", "i(vsipm)"))
+    run_deck(deck, osdi, folder)
+    waveform = read(folder / "linearity.txt", required=("v(out)", "i(vsipm)"))
     t, out, current = waveform.time, waveform["v(out)"], waveform["i(vsipm)"]
     steps = [step_response(t, out, current, pulse, baseline_span=BASELINE_SPAN) for pulse in find_pulses(t, current, floor=0.005)]
     if len(steps) != len(PULSES_UA):
@@ -118,7 +118,7 @@ wrdata linearity.txt v(out) i(vsipm)
 
 # NOISE
 
-def spectrum(values, osdi):
+def spectrum(values, osdi, folder):
     deck = f"""towpath-sipm model, output noise
 {model_card(values)}
 Vdd vdd 0 1.8
@@ -141,8 +141,9 @@ print onoise_total
 .endc
 .end
 """
-    _, stdout, files = run_deck(deck, osdi, "noise")
-    lines = [line for line in files.get("spectrum.txt", "").splitlines() if line.strip()]
+    log = run_deck(deck, osdi, folder)
+    path = folder / "spectrum.txt"
+    lines = [line for line in path.read_text().splitlines() if line.strip()] if path.exists() else []
     if len(lines) < 2:
         raise RecordError("the model's noise run wrote no spectrum")
     frequency, density = [], []
@@ -150,7 +151,7 @@ print onoise_total
         fields = line.split()
         frequency.append(float(fields[0]))
         density.append(float(fields[1]))
-    totals = [line.split("=")[1] for line in stdout.splitlines() if line.strip().startswith("onoise_total")]
+    totals = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith("onoise_total")]
     if not totals:
         raise RecordError("the model's noise run printed no onoise_total")
     points = {}
@@ -163,14 +164,7 @@ print onoise_total
     return {"density": points, "total_1g": math.sqrt(band), "total_500m": float(totals[-1])}
 
 
-
 # CALIBRATION
-
-def logic_bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic_bench.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def supplies():
@@ -178,10 +172,9 @@ def supplies():
     return {corner["name"]: float(corner["vdd"]) for corner in corners}
 
 
-def calibration(values, supply):
+def calibration(values, supply, folder):
     """Every code from 0 to 63 and the ends beyond, searched by the logic in d_cosim on the model."""
     bench = logic_bench()
-    bench.SUPPLY = supply
 
     # The untrimmed offset is set by a DC input current, so the output limit is lifted as in the logic bench
     parameters = {name: values[name] for name in ("tz", "fn", "zeta", "fp", "offset", "step", "half_step")}
@@ -192,14 +185,13 @@ def calibration(values, supply):
     planned += [(name, position, bench.CALIBRATION["en"], [], bench.CALIBRATION["length"])
                 for name, position in bench.BEYOND.items()]
 
-    with tempfile.TemporaryDirectory(prefix="records_calibration_") as folder:
-        folder = Path(folder)
-        try:
-            outcomes = bench.simulate(folder, parameters, planned, saved=("out", "vref"))
-        except bench.BenchError as error:
-            raise RecordError(str(error)) from None
-        setup = read_setup(folder / "cases.json")
-        waveform = read(folder / "logic.txt", required=("v(out)", "v(vref)", "v(en)", "v(done)"))
+    folder.mkdir(parents=True)
+    try:
+        outcomes = bench.simulate(folder, parameters, planned, supply=supply, saved=("out", "vref"))
+    except bench.BenchError as error:
+        raise RecordError(str(error)) from None
+    setup = read_setup(folder / "cases.json")
+    waveform = read(folder / "logic.txt", required=("v(out)", "v(vref)", "v(en)", "v(done)"))
     t = waveform.time
     logic = supply / 2
     results = []
@@ -208,7 +200,7 @@ def calibration(values, supply):
         done = crossing(t, waveform["v(done)"], logic, 1, start=enabled, stop=case.stop, what=f"done in {case.name}")
         settled = case.stop - 100e-9
         residual = value_at(t, waveform["v(out)"], settled) - value_at(t, waveform["v(vref)"], settled)
-        untrimmed = values["offset"] + 32 * values["step"] + values["tz"] * case.current - bench.VREF
+        untrimmed = setup.model.baseline(0b100000, 0, case.current) - setup.vref
         results.append({
             "case": case.name,
             "untrimmed_mv": 1e3 * untrimmed,
@@ -391,13 +383,14 @@ def main():
     supply = supplies()
     limits = spec_limits()
     fits, linearities, pulses, spectra, calibrations = {}, {}, {}, {}, {}
-    with tempfile.TemporaryDirectory(prefix="records_model_") as folder:
-        osdi = compile_model(Path(folder))
+    with tempfile.TemporaryDirectory(prefix="records_") as work:
+        work = Path(work)
+        osdi = compile_model(work)
         for corner in CORNERS:
             fits[corner] = parameters(arguments.fits, corner)
-            linearities[corner], pulses[corner] = linearity(fits[corner], osdi)
-            spectra[corner] = spectrum(fits[corner], osdi)
-            calibrations[corner] = calibration(fits[corner], supply[corner])
+            linearities[corner], pulses[corner] = linearity(fits[corner], osdi, work / corner / "linearity")
+            spectra[corner] = spectrum(fits[corner], osdi, work / corner / "noise")
+            calibrations[corner] = calibration(fits[corner], supply[corner], work / corner / "calibration")
             print(f"{corner}: records made", file=sys.stderr)
     arguments.output.write_text(report(version, fits, linearities, pulses, spectra, calibrations, limits))
 
@@ -405,6 +398,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RecordError, LogicError, MeasureError, WaveformError) as error:
+    except (RecordError, FitError, LogicError, MeasureError, WaveformError) as error:
         print(f"records: {error}", file=sys.stderr)
         sys.exit(1)

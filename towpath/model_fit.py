@@ -1,6 +1,7 @@
 import cmath
 import math
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,20 @@ from towpath.waveform import WaveformError, read
 
 class FitError(Exception):
     pass
+
+
+SOURCE = Path(__file__).resolve().parent.parent / "models" / "towpath_channel.va"
+
+
+def compile_model(folder):
+    """Compiles the model with OpenVAF into folder, with its log beside it, and returns the .osdi file."""
+    folder = Path(folder)
+    target = folder / "towpath_channel.osdi"
+    result = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    (folder / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.exists():
+        raise FitError(f"openvaf failed on {SOURCE}, see {folder / 'openvaf.log'}")
+    return target
 
 
 # Exponent of the output limit in the model, which must match models/towpath_channel.va

@@ -7,7 +7,7 @@ towpath-sipm transimpedance and trim range
 .param half=0
 
 * CHANNEL
-xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel
+xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel
 Vdd vdd 0 {vdd}
 Cload out 0 1p
 

@@ -17,7 +17,7 @@ Isipm 0 sipm PULSE(0 20u 3.8u 2n 2n 400n 10u)
 Vsipm sipm in 0
 Cload out 0 1p
 
-xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel
+xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel
 
 * BENCH LOGIC DRIVES
 * en rises at the supply's 90 % point.
@@ -30,12 +30,16 @@ Crst rst_n 0 20f
 Ven en_source 0 PWL(0 0 900n 0 901n {vdd})
 Ren en_source en 1k
 Cen en 0 20f
+Rtrack track 0 1k
+Ctrack track 0 20f
 
 * SEARCH LOGIC
-aclk_in [clk rst_n en cmp] [clk_d rst_d en_d cmp_d] logic_in
-asearch [clk_d rst_d en_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d] search
-aout [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d]
-+ [code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive half_drive strobe_drive done] logic_out
+aclk_in [clk rst_n en track cmp] [clk_d rst_d en_d track_d cmp_d] logic_in
+asearch [clk_d rst_d en_d track_d cmp_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d up_d down_d] search
+aout [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d up_d down_d]
++ [code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive half_drive strobe_drive done
++ up_drive down_drive] logic_out
 .model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 .model search d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
@@ -49,6 +53,8 @@ R1 code1_drive code1 1k
 R0 code0_drive code0 1k
 Rhalf half_drive half 1k
 Rstrobe strobe_drive strobe 1k
+Rup up_drive band_up 1k
+Rdown down_drive band_down 1k
 
 .control
 set num_threads=1

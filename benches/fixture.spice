@@ -28,3 +28,6 @@ Rcode0 code0_source code0 100
 Rhalf half_source half 100
 Vstrobe strobe_source 0 0
 Rstrobe strobe_source strobe 100
+Vband band_source 0 0
+Rband_up band_source band_up 100
+Rband_down band_source band_down 100

@@ -10,7 +10,7 @@ towpath-sipm linearity, pulse train at the calibrated code
 * CHANNEL
 * The core's blocks as schematic, because the headroom margins below probe its devices
 xblocks vdd 0 in out tia_out iref dac_ref fb fb core_blocks
-xrest vdd 0 in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel_rest
+xrest vdd 0 in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel_rest
 Vdd vdd 0 {vdd}
 Cload out 0 1p
 

@@ -28,12 +28,16 @@ Rrst rst_source rst_n 1k
 Crst rst_n 0 20f
 Ren en_source en 1k
 Cen en 0 20f
+Rtrack track 0 1k
+Ctrack track 0 20f
 
 * SEARCH LOGIC
-ain [clk rst_n en cmp] [clk_d rst_d en_d cmp_d] logic_in
-asearch [clk_d rst_d en_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d] search
-aout [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d]
-+ [code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive half_drive strobe_drive done_drive] logic_out
+ain [clk rst_n en track cmp] [clk_d rst_d en_d track_d cmp_d] logic_in
+asearch [clk_d rst_d en_d track_d cmp_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d up_d down_d] search
+aout [code5_d code4_d code3_d code2_d code1_d code0_d half_d strobe_d done_d up_d down_d]
++ [code5_drive code4_drive code3_drive code2_drive code1_drive code0_drive half_drive strobe_drive done_drive
++ up_drive down_drive] logic_out
 .model logic_in adc_bridge(in_low={0.3 * supply} in_high={0.7 * supply})
 .model logic_out dac_bridge(out_low=0 out_high={supply} out_undef={supply / 2} t_rise=1n t_fall=1n)
 .model search d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
@@ -48,6 +52,8 @@ R0 code0_drive code0 1k
 Rhalf half_drive half 1k
 Rstrobe strobe_drive strobe 1k
 Rdone done_drive done 1k
+Rup up_drive band_up 1k
+Rdown down_drive band_down 1k
 C5 code5 0 20f
 C4 code4 0 20f
 C3 code3 0 20f
@@ -57,6 +63,8 @@ C0 code0 0 20f
 Chalf half 0 20f
 Cstrobe strobe 0 20f
 Cdone done 0 20f
+Cup band_up 0 20f
+Cdown band_down 0 20f
 
 .control
 pre_osdi towpath_channel.osdi

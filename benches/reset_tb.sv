@@ -4,26 +4,29 @@ module reset_tb;
 
     localparam int EDGES = 4;  // clock edges applied with rst_n low
 
-    logic       clk, rst_n, en, cmp;  // left unknown until driven
+    logic       clk, rst_n, en, track, cmp;  // left unknown until driven
     logic [5:0] code;
-    logic       half, strobe, done;
-    logic [8:0] unknown;              // output bits seen as x or z at any check
+    logic       half, strobe, done, band_up, band_down;
+    logic [10:0] unknown;              // output bits seen as x or z at any check
 
     sar_search search (
         .clk   (clk),
         .rst_n (rst_n),
-        .en    (en),
-        .cmp   (cmp),
-        .code  (code),
-        .half  (half),
-        .strobe(strobe),
-        .done  (done)
+        .en       (en),
+        .track    (track),
+        .cmp      (cmp),
+        .code     (code),
+        .half     (half),
+        .strobe   (strobe),
+        .done     (done),
+        .band_up  (band_up),
+        .band_down(band_down)
     );
 
     task automatic check(input string moment);
-        logic [8:0] outputs;
-        outputs = {code, half, strobe, done};
-        for (int i = 0; i < 9; i++) begin
+        logic [10:0] outputs;
+        outputs = {code, half, strobe, done, band_up, band_down};
+        for (int i = 0; i < 11; i++) begin
             if ($isunknown(outputs[i])) begin
                 unknown[i] = 1'b1;
                 $display("unknown %s: %s", moment, name(i));
@@ -33,10 +36,12 @@ module reset_tb;
 
     function automatic string name(input int i);
         case (i)
-            0: return "done";
-            1: return "strobe";
-            2: return "half";
-            default: return $sformatf("code[%0d]", i - 3);
+            0: return "band_down";
+            1: return "band_up";
+            2: return "done";
+            3: return "strobe";
+            4: return "half";
+            default: return $sformatf("code[%0d]", i - 5);
         endcase
     endfunction
 
@@ -45,8 +50,9 @@ module reset_tb;
 
         // The pins float and the clock is unknown, so only rst_n acts. It falls from x one step in, which
         // is an edge that the reset branch sees, rather than at time zero where the order is a race.
-        en  = 1'bz;
-        cmp = 1'bz;
+        en    = 1'bz;
+        track = 1'bz;
+        cmp   = 1'bz;
         #1 rst_n = 1'b0;
         #10 check("after reset");
 

@@ -10,7 +10,7 @@ towpath-sipm stability and headroom at the calibrated code
 
 * CHANNEL
 * The closed channel finds the calibrated code, as in the other benches
-xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel
+xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel
 Vdd vdd 0 {vdd}
 Cload out 0 1p
 Isipm 0 sipm dc 0 ac 1
@@ -20,7 +20,7 @@ Isipm 0 sipm dc 0 ac 1
 * loaded like the channel. The probe carries no DC, so the operating point is the channel's.
 * tap_load adds routing capacitance on the tap for the margin run.
 xcore_loop vdd 0 in_loop out_loop tia_loop iref_loop dac_ref_loop inn_loop fb_loop core
-xrest_loop vdd 0 in_loop out_loop tia_loop dac_ref_loop vref code5 code4 code3 code2 code1 code0 half strobe cmp_loop channel_rest
+xrest_loop vdd 0 in_loop out_loop tia_loop dac_ref_loop vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp_loop channel_rest
 Vprobe inn_loop fb_loop 0 ac 1
 Iprobe 0 inn_loop 0 ac 0
 Ctap fb_loop 0 {tap_load}
@@ -34,7 +34,7 @@ Riref_loop iref_loop 0 1meg
 * The channel with tia_out held at the calibrated level, so the current through the holding
 * source is the regulated common-gate transfer without the output pole.
 xcore_pair vdd 0 in_pair out_pair hold_pair iref_pair dac_ref_pair fb_pair fb_pair core
-xrest_pair vdd 0 in_pair out_pair hold_pair dac_ref_pair vref code5 code4 code3 code2 code1 code0 half strobe cmp_pair channel_rest
+xrest_pair vdd 0 in_pair out_pair hold_pair dac_ref_pair vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp_pair channel_rest
 Vhold hold_pair 0 {vhold}
 Cload_pair out_pair 0 1p
 Cdet_pair in_pair 0 30p

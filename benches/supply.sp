@@ -18,11 +18,11 @@ Isipm 0 sipm 0
 Vsipm sipm in 0
 Cload out 0 1p
 
-xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel
+xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel
 Ccmp cmp 0 5f
 
 * CODE AND STROBE DRIVES
-* The reset code, with strobe running as in a search but on every cycle.
+* The reset code, with strobe running as in a search but on every cycle, and the dead band on as while tracking.
 V5 code5_source 0 {vdd}
 V4 code4_source 0 0
 V3 code3_source 0 0
@@ -31,6 +31,8 @@ V1 code1_source 0 0
 V0 code0_source 0 0
 Vhalf half_source 0 0
 Vstrobe strobe_source 0 PULSE(0 {vdd*strobe_on} 100n 1n 1n 49n 100n)
+Vup up_source 0 {vdd}
+Vdown down_source 0 0
 R5 code5_source code5 1k
 R4 code4_source code4 1k
 R3 code3_source code3 1k
@@ -39,6 +41,8 @@ R1 code1_source code1 1k
 R0 code0_source code0 1k
 Rhalf half_source half 1k
 Rstrobe strobe_source strobe 1k
+Rup up_source band_up 1k
+Rdown down_source band_down 1k
 
 .control
 set num_threads=1

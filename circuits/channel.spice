@@ -6,7 +6,7 @@
 * CHANNEL AROUND THE CORE
 * Everything but the core, so that a bench can place the core itself at its top level, open its
 * post-amplifier loop between inn and fb or hold tia_out, and still probe it once extracted.
-.subckt channel_rest vdd vss in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe cmp
+.subckt channel_rest vdd vss in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp
 
 * ANALOG BLOCKS
 xdac vdd vss code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf half_buf tia_out dac_ref dac
@@ -21,6 +21,8 @@ xbuf1 code1 vss vss vdd vdd code1_buf sky130_fd_sc_hd__buf_2
 xbuf0 code0 vss vss vdd vdd code0_buf sky130_fd_sc_hd__buf_2
 xbufhalf half vss vss vdd vdd half_buf sky130_fd_sc_hd__buf_2
 xbufstrobe strobe vss vss vdd vdd strobe_buf sky130_fd_sc_hd__buf_2
+xbufup band_up vss vss vdd vdd band_up_buf sky130_fd_sc_hd__buf_2
+xbufdown band_down vss vss vdd vdd band_down_buf sky130_fd_sc_hd__buf_2
 xbufcmp decision vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
@@ -38,12 +40,14 @@ cw_code1_buf code1_buf vss 4f
 cw_code0_buf code0_buf vss 3f
 cw_half_buf half_buf vss 3f
 cw_strobe_buf strobe_buf vss 5f
+cw_band_up_buf band_up_buf vss 3f
+cw_band_down_buf band_down_buf vss 3f
 cw_vref vref vss 10f
 cw_decision decision vss 2f
 .ends channel_rest
 
 * CLOSED CHANNEL
-.subckt channel vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe cmp
+.subckt channel vdd vss in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp
 xcore vdd vss in out tia_out iref dac_ref fb fb core
-xrest vdd vss in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe cmp channel_rest
+xrest vdd vss in out tia_out dac_ref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel_rest
 .ends channel

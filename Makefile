@@ -20,7 +20,8 @@ cosim:
 	cd build/cosim && ngspice vlnggen -- --top-module sar_cosim ../../rtl/sar_search.sv sar_cosim.v < /dev/null
 	test -f build/cosim/sar_cosim.so
 
-sim: cosim
+# The channel simulates the core as drawn, so the layout comes first
+sim: deps cosim layout
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 
 # Plots need matplotlib, which CI doesn't install. RUN="..." names the runs' origin in the captions.

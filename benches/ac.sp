@@ -8,7 +8,7 @@ towpath-sipm transimpedance and trim range
 
 * CHANNEL
 xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel
-Vdd vdd 0 {vdd}
+Vdd vdd 0 dc {vdd} ac 0
 Cload out 0 1p
 
 * SIPM
@@ -34,12 +34,23 @@ set out_code63 = "$&out_code63_v"
 * TRANSIMPEDANCE
 ac lin 1 1meg 1meg
 let tz_1mhz_dbohm = db(v(out)/i(vsipm))
+print tz_1mhz_dbohm
+
+* SUPPLY REJECTION
+* Gain from a small signal on vdd to out, with iref and vref held by the bench
+alter @isipm[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 1 1meg 100meg
+let supply_gain = db(v(out))
+let supply_gain_1mhz_db = supply_gain[0]
+let supply_gain_10mhz_db = supply_gain[1]
+let supply_gain_100mhz_db = supply_gain[2]
 
 let trim_range_mv = 1e3*($out_code63 - $out_code0)
 echo "out_code0_v = $out_code0"
 echo "out_code63_v = $out_code63"
 print trim_range_mv
-print tz_1mhz_dbohm
+print supply_gain_1mhz_db supply_gain_10mhz_db supply_gain_100mhz_db
 .endc
 
 .end

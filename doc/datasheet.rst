@@ -19,6 +19,7 @@ vref        input     1.1 V             baseline reference for the comparator
 clk         input     10 MHz            clock of the search logic
 rst_n       input     logic             asynchronous reset, code 100000, half and done low
 en          input     logic             a rising edge requests a calibration
+track       input     logic             level, lets the logic follow the baseline after done (not usable yet)
 done        output    logic             high once the code is final
 =========== ========= ================= ==============================================
 
@@ -41,6 +42,13 @@ Calibration
 - After bit 0 the half cell is switched on and ``done`` rises, 2453 ns after ``en`` at every corner (CI).
 
 A one-cycle ``en`` pulse is enough to start a search, and dropping ``en`` during a search does not stop it. A second rising edge during a search is ignored, and ``rst_n`` low returns the outputs to code 100000 with ``half``, ``strobe`` and ``done`` low at any time. If ``en`` is already high when ``rst_n`` is released, a search starts at once, because the synchroniser leaves reset low and then sees ``en`` rise. The logic bench checks each of these sequences cycle by cycle (see Search logic).
+
+Baseline tracking
+-----------------
+
+The logic can follow the baseline after the search. While ``done`` and the synchronised ``track`` are high, it strobes the comparator every second cycle, against ``vref`` raised by a dead band on one strobe and lowered by it on the next (the logic's ``band_up`` and ``band_down``). Inside the band the decisions alternate, so the code holds still. Four equal decisions in a row move the code and the half cell together, as one 7-bit level, one step toward ``vref``. The level saturates at both ends. Dropping ``track`` freezes the level and clears the vote, and a rising ``en`` starts a full search from 100000 at any time. The system is meant to raise ``track`` only in the quiet part of each shot period, after the last range gate, so that no return lands on a strobe, and the vote rejects a dark count.
+
+Only the logic is built. The switched current that moves the comparator's reference is not, so ``band_up`` and ``band_down`` reach buffers that drive nothing, the vote would not settle, and ``track`` must be held low. Tracking has no bench yet (signoff/pending).
 
 Characteristics
 ---------------

@@ -93,7 +93,7 @@ Findings of the first round
      - minor
      - request latched on the synchronised edge, only rst_n aborts, a second edge is ignored
      - logic bench cases
-     - built into the logic. The logic bench and its cases are not built yet (pending)
+     - holds. The logic bench runs the four sequences cycle by cycle, 0 failures (CI)
 
 Findings of the follow-up reading
 ---------------------------------
@@ -163,7 +163,7 @@ Findings of the review of the first landed channel
      - serious
      - the collapse at ss_cold_low is the output's, clipped by the post-amplifier's input range at low codes, and the untrimmed level sits 20 % low there (design notes). The DAC unit is now 1.35 uA (85 uA of range) and Ip is re-centred; returning RL to a buffered level was set aside for the supply budget
      - channel mismatch rows at tt, ss_cold_low and ff_hot_high (CI); trim table in the datasheet
-     - holds. Every mismatch sample keeps at least 11.6 sigma from both ends (ss_cold_low with 5 uA ends at 48.5 at worst, ff_hot_high with 5 uA at 11.5; trim table in the datasheet), and the baseline error over the mismatch run is at most 10.2 mV (CI)
+     - holds. Every mismatch sample keeps at least 12.0 sigma from both ends (the datasheet's trim table, which takes the step near the code from the model bench; 11.6 was the same run's margin with the average step) (ss_cold_low with 5 uA ends at 48.5 at worst, ff_hot_high with 5 uA at 11.5; trim table in the datasheet), and the baseline error over the mismatch run is at most 10.2 mV (CI)
    * - 21
      - output noise 1.725 mV at ff_hot_high
      - serious
@@ -228,3 +228,91 @@ The model bench fits the core's small-signal response at every corner, and these
      - comments set to the fitted currents. The half cell's extra 0.03 LSB moves the centred residual by under 0.5 mV
      - model bench (dac_step_ua, dac_half_ua) at every corner (CI)
      - done
+
+Review of the drawn channel in use
+----------------------------------
+
+These findings come from reading the landed channel (commit 84e297a) for what a LiDAR receiver meets between power-ups (29 to 34) and from a review of the plan for the channel in use (35 to 40). The failing-case figures are the review's, from its runs on the extracted core where it names them. The fixes belong to the third cut, and most of it is not built yet (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - State
+   * - 29
+     - the baseline is trimmed once, then drifts: +52 mV at tt and +64 mV at ff_hot_high when the dark current rises from 0 to 5 uA, and about 0.55 mV/K at ss, so the 20 mV budget is spent by about 18 K of warming; a new en restarts from 100000 and moves out by about 280 mV at ff_hot_high
+     - serious
+     - baseline tracking with a dead band: the logic follows the baseline after done while track is high
+     - tracking bench (tracking_error, baseline_wander) at every corner, logic bench tracking cases
+     - open. The logic's tracking (track input, vote of four, 7-bit level, band_up and band_down) is in rtl/sar_search.sv on commit 4ac2931 and passes the reset test; the dead band circuit, the tracking bench and the logic bench's tracking cases are not built
+   * - 30
+     - 1 mA for 10 ns holds out saturated for about 90 ns, then out undershoots by 190 mV and sits about +30 mV high 700 to 800 ns later, a false echo at a 10 mV threshold
+     - serious
+     - an overload path keyed to the booster output that sinks the excess at in and steers Ip away from tia_out, and the node carrying the late tail decoupled
+     - overload bench (overload_recovery, overload_clamp_leak) at every corner
+     - open, not built
+   * - 31
+     - ``make sim`` on a fresh clone stops for want of build/gds/core.gds
+     - serious
+     - ``make sim`` builds the Python packages, the layout and the logic before it simulates
+     - ``make sim`` on a clean clone with an empty HOME
+     - done. It ran to the channel's rows at tt on commit fb57beb (2 min 16 s)
+   * - 32
+     - the datasheet gave 10.8 mV a step (681 mV over 63 codes, clipped at the low end) where the model bench gives 13.41 mV at tt; this table called the logic bench not built and gave 11.6 sigma where the datasheet gives 12.0
+     - minor
+     - the datasheet quotes the model bench's step and unit current; finding 13's state and finding 20's margin corrected
+     - the docs
+     - done
+   * - 33
+     - the stability bench's margins use fixed guesses of the saturation voltage while the linearity bench uses the kit's vdsat, so the two disagree
+     - minor
+     - one set of margins from the simulator's vdsat, at the baseline and at the 20 uA peak
+     - linearity margins at every corner and the crossings
+     - open, for the next cut with the small-pulse work
+   * - 34
+     - at 1.62 V and 125 C with high passives the 20 uA peak takes the Ip cascode 20 mV into triode with fast transistors
+     - serious
+     - the 50 mV rule over vdsat held at every combination of 1.62 V and 125 C with high passives, run by the crossings
+     - linearity margins at the crossings
+     - open, for the next cut
+   * - 35
+     - tracking on one reference never settles, because the trip point lies between two levels each at least half a step away, so out toggles by 7.7 to 9 mV for ever
+     - serious
+     - a dead band of about half the largest step on each side, the reference moved up and down on alternate strobes
+     - baseline_wander at every corner, logic bench cases for both references
+     - open. The logic alternates band_up and band_down and needs four equal decisions in a row, so inside the band it holds still; the circuit is not built
+   * - 36
+     - a passive clamp on in leaks 47 to 92 uA at 125 C and takes the trim range and transimpedance at ss_hot_low
+     - serious
+     - a clamp keyed to the booster output, leaking at most 0.1 uA with 50 uA held
+     - overload_clamp_leak, ac and noise at every corner
+     - open, not built
+   * - 37
+     - a clamp on tia_out has no room below the Ip cascode's limit at ss, 1.62 V, 125 C with high passives
+     - serious
+     - Ip steered away from tia_out by the overload signal, no clamp on tia_out
+     - function row and linearity margins at the crossings
+     - open, not built
+   * - 38
+     - cascoding the folded sources adds under 10 % of loop gain, and less capacitance on tia_out costs noise
+     - serious
+     - diagnose the small pulse first, then choose the lever with the noise and phase-margin budgets
+     - small_signal_rise at every corner
+     - open, for the next cut (finding 27)
+   * - 39
+     - four channels on shared gate lines slew for about 2 us after the supply ramp
+     - serious
+     - the shared bias hands each channel currents, each channel keeps its own diodes and filters
+     - array start-up at ff_hot_high and ss_cold_low
+     - open, the array is not built
+   * - 40
+     - returns in step with the strobes defeat a vote, a strobe's kick at out may reach 2.6 mV, en during tracking was ambiguous, and the new rows add CI time
+     - minor
+     - track raised only in the quiet part of each shot period; strobe_kick at most 2 mV; a rising en always starts a full search
+     - strobe_kick, logic bench, CI time
+     - open. A rising en starts a full search in the logic whether or not it is tracking; the rest waits for the tracking bench

@@ -25,17 +25,17 @@ set_input_delay {*}$outside -min 1 [get_ports cmp]
 
 # ANALOG OUTPUTS
 # The logic gets 10 ns from the clock, and the DAC and comparator the other 90.
-set outputs [get_ports {code[*] half strobe done}]
+set outputs [get_ports {code[*] half strobe done band_up band_down}]
 set_output_delay {*}$outside -max 90 $outputs
 set_output_delay {*}$outside -min 0 $outputs
 
 # ASYNCHRONOUS INPUTS
 # A clock gives them a start for the bounds below, which ignore its latency.
-set_input_delay 0 -clock clk [get_ports {en rst_n}]
+set_input_delay 0 -clock clk [get_ports {en track rst_n}]
 
-# en enters the two-flop synchroniser, so hold does not apply; the bound keeps its wire short.
-set_max_delay 10 -ignore_clock_latency -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+# en and track enter two-flop synchronisers, so hold does not apply; the bound keeps their wires short.
+set_max_delay 10 -ignore_clock_latency -from [get_ports {en track}]
+set_false_path -hold -from [get_ports {en track}]
 
 # rst_n is released asynchronously, so removal is waived and recovery is bounded instead of timed.
 # Until a request has passed the synchroniser, every register outside it keeps its reset value, so a

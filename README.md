@@ -18,6 +18,8 @@ We keep the circuit blocks in `circuits/`, one subcircuit a file. `core` wires `
 
 A Verilog-A model of the channel (models/towpath_channel.va, compiled with OpenVAF) is fitted at each corner from the extracted core and the dac alone, and agrees with the channel on transistors within 0.14 dB on the transimpedance at 1 MHz. It stands in for the channel in the logic bench, which runs the search over every code and the awkward en and rst_n sequences, and in the long records (doc/records.rst). The search logic also goes through the kit's stock OpenROAD flow on sky130hd (flow/run_flow.sh).
 
+After the search, the logic can follow the baseline while a level input `track` is high: it strobes the comparator every second cycle against vref moved up and down by a dead band in turn (outputs band_up and band_down, buffered into channel_rest), and moves the code and half cell as one 7-bit level one step after four equal decisions in a row. Only the logic of it is built. The dead band circuit, the tracking bench and the overload path for strong returns are not, and stand in signoff/pending, so `track` must be held low.
+
 ## Layout
 
 ![core layout](doc/img/core_layout.png)
@@ -71,7 +73,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 | signoff/towpath.toml | models | every locked row, over the five corners and the mismatch run, with the core extracted and the dac, comparator and logic as schematic and d_cosim; the model bench, the logic bench with the reset test, and the stock flow of the search logic; the planted circuit, model and logic faults |
 | signoff/core.toml | analog | the drawn core: DRC, LVS, extraction, and its own row (the core's transimpedance at 1 MHz with the trim current from the bench); the planted layout fault |
 
-Both end SIGNOFF PASS. Two items of the project's own stay open in signoff/pending, which CI prints after the run: the 10 % design margins on rise and noise that the second cut aimed at, and the label that signoff gives the extracted rows.
+Both end SIGNOFF PASS. Items of the project's own stay open in signoff/pending, which CI prints after the run: the 10 % design margins on rise and noise that the second cut aimed at, the small pulse's rise, the parts of baseline tracking and overload recovery that are not built yet, and the label that signoff gives the extracted rows.
 
 The planted faults are patches in tests/faults, each applied by signoff to a copy of the project:
 
@@ -88,7 +90,7 @@ Two commands do all the set-up on a fresh machine with ngspice (with XSPICE and 
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the search logic for d_cosim and runs the whole channel at tt (power-up, calibration, a 20 uA pulse) |
+| `make sim` | installs the Python packages, draws the core, builds the search logic for d_cosim and runs the whole channel at tt (power-up, calibration, a 20 uA pulse), printing its rows |
 | `make test` | installs the Python packages, draws the core, runs the measurement tests, then `signoff run` on both configurations, and prints signoff/pending |
 
 | Other target | What it does |

@@ -11,7 +11,9 @@ Rvref vref_source vref 1k
 * COMPARATOR
 * A behavioural decision stands in for the StrongARM comparator. It tracks out against vref while strobe is
 * high and holds while strobe is low, like the latch, so a logic that samples cmp off the strobe sees stale data.
-Bdecision decision 0 V = {supply} * (0.5 + 0.5 * tanh((v(out) - v(vref)) / 1m))
+* The dead band moves the reference by delta up while band_up is high and down while band_down is high.
+Bdecision decision 0 V = {supply} * (0.5 + 0.5 * tanh((v(out) - v(vref)
++ - {delta} * (v(band_up) - v(band_down)) / {supply}) / 1m))
 Strack decision held strobe 0 track
 .model track sw(vt={supply / 2} vh=0 ron=100 roff=1e12)
 Chold held 0 100f
@@ -28,7 +30,7 @@ Rrst rst_source rst_n 1k
 Crst rst_n 0 20f
 Ren en_source en 1k
 Cen en 0 20f
-Rtrack track 0 1k
+Rtrack track_source track 1k
 Ctrack track 0 20f
 
 * SEARCH LOGIC
@@ -69,10 +71,12 @@ Cdown band_down 0 20f
 .control
 pre_osdi towpath_channel.osdi
 set num_threads=1
-save v(clk) v(rst_n) v(en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(strobe) v(done)
+save v(clk) v(rst_n) v(en) v(track) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(strobe) v(done)
++ v(band_up) v(band_down)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata logic.txt v(clk) v(rst_n) v(en) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(strobe) v(done)
+wrdata logic.txt v(clk) v(rst_n) v(en) v(track) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(strobe) v(done)
++ v(band_up) v(band_down)
 .endc
 .end

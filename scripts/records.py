@@ -179,11 +179,9 @@ def calibration(values, supply, folder):
     # The untrimmed offset is set by a DC input current, so the output limit is lifted as in the logic bench
     parameters = {name: values[name] for name in ("tz", "fn", "zeta", "fp", "offset", "step", "half_step")}
     parameters["swing"] = 10.0
-    planned = [(f"code_{code:02d}_at_{round(100 * share)}", code + share, bench.CALIBRATION["en"], [],
-                bench.CALIBRATION["length"])
+    planned = [bench.Plan(f"code_{code:02d}_at_{round(100 * share)}", code + share)
                for code in ((k * bench.ORDER_STRIDE) % 64 for k in range(64)) for share in POSITIONS]
-    planned += [(name, position, bench.CALIBRATION["en"], [], bench.CALIBRATION["length"])
-                for name, position in bench.BEYOND.items()]
+    planned += [bench.Plan(name, position) for name, position in bench.BEYOND.items()]
 
     folder.mkdir(parents=True)
     try:

@@ -40,7 +40,7 @@ crossings: cosim layout
 	$(PYTHON) scripts/crossings_table.py build/crossings
 
 # Long records on the model: the model bench fits it at the five corners, then scripts/records.py
-# runs the linearity, the noise spectrum and the calibration over every code on it (doc/records.rst)
+# runs the linearity, the noise spectrum, the calibration over every code and the tracking on it (doc/records.rst)
 CORNERS := tt,ss_hot_low,ss_cold_low,ff_cold_low,ff_hot_high
 records: cosim layout
 	mkdir -p build

@@ -13,7 +13,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from towpath.logic import LogicError, read_setup  # noqa: E402
+from towpath.logic import (  # noqa: E402
+    COLUMNS, ChannelModel, LogicError, decode, level_changes, level_series, read_setup,
+)
 from towpath.measure import MeasureError, crossing, find_pulses, gain_errors_pct, step_response, value_at  # noqa: E402
 from towpath.model_fit import FitError, compile_model  # noqa: E402
 from towpath.waveform import WaveformError, read  # noqa: E402
@@ -211,6 +213,90 @@ def calibration(values, supply, folder):
     return results
 
 
+# TRACKING
+TRACK_SPAN = 10e-6          # A, dark current at the top of the ramp
+TRACK_RAMP = 30e-6          # s, each way
+TRACK_HOLD = 15e-6          # s, at 0, at the top and at 0 again
+TRACK_SETTLE = 5e-6         # s after the current stops changing, before the level must hold
+END_BEYOND = 3.5           # steps past code 63 or code 0, half cell off
+END_RUNS = {"top": (60.5, 63 + END_BEYOND), "bottom": (3.5, -END_BEYOND)}  # positions searched, then pushed
+END_PUSH = 5e-6             # s from the run's start
+END_HOLD = 18e-6            # s after the push
+END_SETTLE = 8e-6           # s after the push, before the level must hold
+TRACK_TAIL = 10             # periods after track drops
+
+
+def tracking(values, supply, folder):
+    """The logic in d_cosim tracking the model while the dark current ramps, and pushed past both code ends."""
+    bench = logic_bench()
+    parameters = {name: values[name] for name in ("tz", "fn", "zeta", "fp", "offset", "step", "half_step")}
+    parameters["swing"] = 10.0
+    model = ChannelModel.from_parameters(parameters)
+    period = bench.PERIOD
+    current, en, rst_n, track = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    rst_n += [(bench.POWER_ON_RESET * period, 0.0), (bench.POWER_ON_RESET * period + bench.EDGE, supply)]
+
+    def run_start(start, stop):
+        for points, at, high in ((en, 1, 1), (en, 28, 0), (track, 2, 1), (track, (stop - start) / period, 0)):
+            instant = start + at * period
+            points += [(instant, points[-1][1]), (instant + bench.EDGE, supply * high)]
+
+    def drive(instant, amperes, edge=bench.CURRENT_EDGE):
+        current.extend([(instant, current[-1][1]), (instant + edge, amperes)])
+
+    # Dark current ramp; windows are (start, stop) where the level must hold
+    start = bench.FIRST_START * period
+    rises = start + TRACK_HOLD
+    top = rises + TRACK_RAMP
+    falls = top + TRACK_HOLD
+    bottom = falls + TRACK_RAMP
+    stop = bottom + TRACK_HOLD
+    current += [(rises, 0.0), (top, TRACK_SPAN), (falls, TRACK_SPAN), (bottom, 0.0)]
+    run_start(start, stop)
+    windows = {"ramp": (start + TRACK_SETTLE, stop),
+               "holds": [(at + TRACK_SETTLE, at + TRACK_HOLD) for at in (start, top, bottom)]}
+    start = stop + TRACK_TAIL * period
+
+    # Pushed past each end
+    for name, (searched, pushed) in END_RUNS.items():
+        stop = start + END_PUSH + END_HOLD
+        drive(start, bench.current_at(model, searched))
+        drive(start + END_PUSH, bench.current_at(model, pushed))
+        run_start(start, stop)
+        windows[name] = (start + END_PUSH + END_SETTLE, stop)
+        start = stop + TRACK_TAIL * period
+
+    folder.mkdir(parents=True)
+    delta = bench.DELTA_SHARE * model.step
+    try:
+        bench.write_deck(folder, parameters, current, en, rst_n, track, start, supply, delta, saved=("out", "vref"))
+        bench.run(["ngspice", "-b", "logic.sp"], folder / "ngspice.log", folder)
+    except bench.BenchError as error:
+        raise RecordError(str(error)) from None
+    waveform = read(folder / "logic.txt", required=COLUMNS + ("v(out)", "v(vref)"))
+    trace = decode(waveform, supply)
+    t = waveform.time
+    error = [o - r for o, r in zip(waveform["v(out)"], waveform["v(vref)"])]
+
+    def largest(window):
+        return max(abs(value) for time, value in zip(t, error) if window[0] <= time < window[1])
+
+    ramp = level_series(trace, *windows["ramp"])
+    result = {
+        "delta_mv": 1e3 * delta,
+        "ramp_levels": (min(ramp), max(ramp)),
+        "ramp_error_mv": 1e3 * largest(windows["ramp"]),
+        "hold_error_mv": 1e3 * max(largest(window) for window in windows["holds"]),
+        "hold_changes": sum(level_changes(level_series(trace, *window))[0] for window in windows["holds"]),
+        "jumps": level_changes(ramp)[1],
+    }
+    for name in END_RUNS:
+        series = level_series(trace, *windows[name])
+        moves, jumps = level_changes(series)
+        result[name] = {"levels": (min(series), max(series)), "changes": moves, "jumps": jumps}
+    return result
+
+
 # REPORT
 
 def commit():
@@ -228,7 +314,7 @@ def table(header, rows):
     return lines + [""]
 
 
-def report(version, fits, linearities, pulses, spectra, calibrations, limits):
+def report(version, fits, linearities, pulses, spectra, calibrations, trackings, limits):
     lines = [
         "Long records on the model",
         "==========================",
@@ -345,6 +431,50 @@ def report(version, fits, linearities, pulses, spectra, calibrations, limits):
                 lines.append(f"- {corner}, case {r['case']}: calibration {r['time_ns']:.0f} ns over the "
                              f"{limits['calibration']:g} ns limit (a miss, kept).")
     lines.append("")
+
+    lines += [
+        "Tracking",
+        "--------",
+        "",
+        f"After a search at no dark current, the logic in d_cosim tracks the model at each corner's supply while the "
+        f"dark current ramps from 0 to {TRACK_SPAN * 1e6:g} uA in {TRACK_RAMP * 1e6:g} us and back, with "
+        f"{TRACK_HOLD * 1e6:g} us held at 0, at the top and at 0 again. The comparator's reference moves by delta, "
+        "0.3 of the corner's step, on alternate strobes, as in the logic bench. The largest |out - vref| is taken "
+        f"from {TRACK_SETTLE * 1e6:g} us after the search to the end of the ramp run, and over the last "
+        f"{(TRACK_HOLD - TRACK_SETTLE) * 1e6:g} us of each hold. Level changes are counted in those three windows "
+        "at constant current, and a jump is a change of more than one level from one clock edge to the next. Two "
+        f"more runs search a level near each end, then set the input current so that code 63 sits {END_BEYOND:g} steps "
+        f"below vref, or code 0 {END_BEYOND:g} steps above it (half cell off); their levels are read over the last "
+        f"{(END_HOLD - END_SETTLE) * 1e6:g} us. The model's output limit is "
+        "lifted as for the calibration (the ramp's input term stays far below the fitted knee).",
+        "",
+    ]
+    header = ["Corner", "delta (mV)", "Levels on the ramp", "Largest |out - vref| on the ramp (mV)",
+              "Largest |out - vref| held (mV)", "Level changes held", "Jumps", "Top end: levels, changes",
+              "Bottom end: levels, changes"]
+    rows = []
+    for corner, r in trackings.items():
+        ends = [f"{r[end]['levels'][0]} to {r[end]['levels'][1]}, {r[end]['changes']}" for end in ("top", "bottom")]
+        rows.append([corner, f"{r['delta_mv']:.2f}", f"{r['ramp_levels'][0]} to {r['ramp_levels'][1]}",
+                     f"{r['ramp_error_mv']:.2f}", f"{r['hold_error_mv']:.2f}", str(r["hold_changes"]),
+                     str(r["jumps"] + r["top"]["jumps"] + r["bottom"]["jumps"])] + ends)
+    lines += table(header, rows)
+    misses = []
+    for corner, r in trackings.items():
+        if r["ramp_error_mv"] > limits["baseline"]:
+            misses.append(f"- {corner}: |out - vref| reaches {r['ramp_error_mv']:.1f} mV while tracking, over the "
+                          f"{limits['baseline']:g} mV budget (a miss, kept).")
+        if r["hold_changes"]:
+            misses.append(f"- {corner}: {r['hold_changes']} level changes at constant current (a miss, kept).")
+        jumps = r["jumps"] + r["top"]["jumps"] + r["bottom"]["jumps"]
+        if jumps:
+            misses.append(f"- {corner}: {jumps} jumps of more than one level (a miss, kept).")
+        for end, level in (("top", 127), ("bottom", 0)):
+            if r[end]["levels"] != (level, level):
+                misses.append(f"- {corner}: the {end} run holds levels {r[end]['levels'][0]} to "
+                              f"{r[end]['levels'][1]}, not {level} (a miss, kept).")
+    lines += misses or ["No miss at any corner."]
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -380,7 +510,7 @@ def main():
     version = commit()
     supply = supplies()
     limits = spec_limits()
-    fits, linearities, pulses, spectra, calibrations = {}, {}, {}, {}, {}
+    fits, linearities, pulses, spectra, calibrations, trackings = {}, {}, {}, {}, {}, {}
     with tempfile.TemporaryDirectory(prefix="records_") as work:
         work = Path(work)
         osdi = compile_model(work)
@@ -389,8 +519,9 @@ def main():
             linearities[corner], pulses[corner] = linearity(fits[corner], osdi, work / corner / "linearity")
             spectra[corner] = spectrum(fits[corner], osdi, work / corner / "noise")
             calibrations[corner] = calibration(fits[corner], supply[corner], work / corner / "calibration")
+            trackings[corner] = tracking(fits[corner], supply[corner], work / corner / "tracking")
             print(f"{corner}: records made", file=sys.stderr)
-    arguments.output.write_text(report(version, fits, linearities, pulses, spectra, calibrations, limits))
+    arguments.output.write_text(report(version, fits, linearities, pulses, spectra, calibrations, trackings, limits))
 
 
 if __name__ == "__main__":

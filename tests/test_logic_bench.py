@@ -12,14 +12,17 @@ from towpath.logic import (
     ChannelModel,
     InputCurrent,
     LogicError,
+    decode,
     evaluate,
+    level_changes,
     level_margin,
+    level_series,
     reset_unknowns,
     summary,
     target_code,
     write_setup,
 )
-from towpath.waveform import WaveformError
+from towpath.waveform import WaveformError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -396,6 +399,33 @@ def test_input_current_reads_its_points():
     assert current.steady(1.1e-6, 1.9e-6)
     assert not current.steady(0.5e-6, 1.001e-6)
     assert not current.steady(0.99e-6, 1.5e-6)
+
+
+def test_level_changes_count_steps_and_jumps():
+    assert level_changes([5, 5, 6, 6, 5, 127, 0, 0]) == (4, 2)
+    assert level_changes([0, 127]) == (1, 1)
+    assert level_changes([40, 40, 40]) == (0, 0)
+
+
+def test_level_series_of_a_walk_and_of_a_wrap(tmp_path):
+    cases, current, columns = record([TRACKING["current_step_while_tracking"]])
+    waveform = read(write_run(tmp_path / "walk", cases, current, columns) / "logic.txt")
+    series = level_series(decode(waveform, SUPPLY), cases[0].start + 26 * PERIOD, cases[0].stop)
+    assert (series[0], max(series), series[-1]) == (55, 61, 55)
+    assert level_changes(series) == (12, 0)
+    # 1, 0, then 127 on the next vote
+    cases, current, columns = record([TRACKING["track_at_level_0"]], search=Search(wrap_at_ends=True))
+    waveform = read(write_run(tmp_path / "wrap", cases, current, columns) / "logic.txt")
+    series = level_series(decode(waveform, SUPPLY), cases[0].start + 26 * PERIOD, cases[0].stop)
+    assert series[:9] == [1] * 8 + [0] and 127 in series
+    assert level_changes(series)[1] >= 1
+
+
+def test_level_series_of_an_empty_window_fails(tmp_path):
+    cases, current, columns = record(PLANS[:1])
+    waveform = read(write_run(tmp_path, cases, current, columns) / "logic.txt")
+    with pytest.raises(LogicError, match="no clock edge between"):
+        level_series(decode(waveform, SUPPLY), 1.0e-6, 1.03e-6)
 
 
 # MISSING OR GARBLED INPUT

@@ -463,6 +463,22 @@ def summary(outcomes):
     return len({outcome.code for outcome in outcomes}), sum(1 for outcome in outcomes if outcome.problems)
 
 
+# TRACKING RECORDS
+
+def level_series(trace, start, stop):
+    """7-bit level read after every rising clock edge whose sample lies from start to stop."""
+    instants = [edge + SAMPLE_DELAY for edge in trace.edges if start <= edge + SAMPLE_DELAY < stop]
+    if not instants:
+        raise LogicError(f"no clock edge between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    return [2 * state.code + state.half for state in map(trace.state, instants)]
+
+
+def level_changes(series):
+    """Changes of the level from one edge to the next, and those of more than one step (jumps)."""
+    moves = [abs(b - a) for a, b in zip(series, series[1:]) if a != b]
+    return len(moves), sum(1 for move in moves if move > 1)
+
+
 # RESET TEST IN ICARUS
 
 RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)$", re.M)

@@ -39,8 +39,8 @@ VREF = 1.1
 
 # DEAD BAND
 # The comparator's reference moves by delta up and down on alternate tracking strobes. 0.3 of the model's
-# step is about 4 mV at tt, near the circuit's band, and keeps every level of the 7-bit value 0.1 step or
-# more from both references at the cases' positions (a whole code and a half below vref).
+# step is about 4 mV at tt, near the circuit's band. At the cases' positions, half way between two decision
+# levels of the search, it keeps every level of the 7-bit value 0.2 step or more from both references.
 DELTA_SHARE = 0.3
 
 # SCHEDULE
@@ -57,7 +57,8 @@ CALIBRATION = {"en": ((1, 1), (28, 0)), "length": 30}
 
 # DARK COUNT
 # A pulse of input current that covers the end of one tracking strobe, so that the comparator holds it as an
-# "above" decision. It rises 45 ns before the edge that ends the strobe and falls 15 ns after it.
+# "above" decision. It rises 45 ns before the edge that ends the strobe, more than the 40 ns that the checks
+# give the output to settle, and falls 15 ns after it.
 DARK_COUNT = 2e-6       # A, about 20 mV at out
 DARK_LEAD = 45e-9       # s
 DARK_TAIL = 15e-9       # s
@@ -67,7 +68,7 @@ DARK_EDGE = 2e-9        # s
 @dataclass(frozen=True)
 class Plan:
     name: str
-    position: float                 # steps of the decision levels below vref where the case starts
+    position: float                 # steps below vref of the output at code 0, half cell off
     en: tuple = CALIBRATION["en"]   # (period, level)
     rst_n: tuple = ()               # (period, level)
     length: int = CALIBRATION["length"]

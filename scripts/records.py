@@ -439,7 +439,8 @@ def report(version, fits, linearities, pulses, spectra, calibrations, trackings,
         f"After a search at no dark current, the logic in d_cosim tracks the model at each corner's supply while the "
         f"dark current ramps from 0 to {TRACK_SPAN * 1e6:g} uA in {TRACK_RAMP * 1e6:g} us and back, with "
         f"{TRACK_HOLD * 1e6:g} us held at 0, at the top and at 0 again. The comparator's reference moves by delta, "
-        "0.3 of the corner's step, on alternate strobes, as in the logic bench. The largest |out - vref| is taken "
+        "0.3 of the corner's step, on alternate strobes, as in the logic bench. The largest deviation of out from vref, "
+        "either sign, is taken "
         f"from {TRACK_SETTLE * 1e6:g} us after the search to the end of the ramp run, and over the last "
         f"{(TRACK_HOLD - TRACK_SETTLE) * 1e6:g} us of each hold. Level changes are counted in those three windows "
         "at constant current, and a jump is a change of more than one level from one clock edge to the next. Two "
@@ -449,8 +450,8 @@ def report(version, fits, linearities, pulses, spectra, calibrations, trackings,
         "lifted as for the calibration (the ramp's input term stays far below the fitted knee).",
         "",
     ]
-    header = ["Corner", "delta (mV)", "Levels on the ramp", "Largest |out - vref| on the ramp (mV)",
-              "Largest |out - vref| held (mV)", "Level changes held", "Jumps", "Top end: levels, changes",
+    header = ["Corner", "delta (mV)", "Levels on the ramp", "Largest deviation on the ramp (mV)",
+              "Largest deviation held (mV)", "Level changes held", "Jumps", "Top end: levels, changes",
               "Bottom end: levels, changes"]
     rows = []
     for corner, r in trackings.items():
@@ -462,7 +463,7 @@ def report(version, fits, linearities, pulses, spectra, calibrations, trackings,
     misses = []
     for corner, r in trackings.items():
         if r["ramp_error_mv"] > limits["baseline"]:
-            misses.append(f"- {corner}: |out - vref| reaches {r['ramp_error_mv']:.1f} mV while tracking, over the "
+            misses.append(f"- {corner}: out departs {r['ramp_error_mv']:.1f} mV from vref while tracking, over the "
                           f"{limits['baseline']:g} mV budget (a miss, kept).")
         if r["hold_changes"]:
             misses.append(f"- {corner}: {r['hold_changes']} level changes at constant current (a miss, kept).")

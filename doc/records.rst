@@ -1,7 +1,7 @@
 Long records on the model
 ==========================
 
-Every figure on this page comes from the Verilog-A model (models/towpath_channel.va), fitted at each corner by the model bench from the extracted core and the dac alone, and simulated in ngspice. None of them is a transistor figure. They were made by ``make records`` on commit 1166217, which runs the model bench at the five corners and then scripts/records.py. A figure outside the specification's limit is marked as a miss and kept.
+Every figure on this page comes from the Verilog-A model (models/towpath_channel.va), fitted at each corner by the model bench from the extracted core and the dac alone, and simulated in ngspice. None of them is a transistor figure. They were made by ``make records`` on commit 983ffbf, which runs the model bench at the five corners and then scripts/records.py. A figure outside the specification's limit is marked as a miss and kept.
 
 Fitted parameters
 -----------------
@@ -344,3 +344,68 @@ The search logic in d_cosim trims the model at each corner's supply, three times
      - -66.0 to 67.2
      - 2453
 
+
+Tracking
+--------
+
+After a search at no dark current, the logic in d_cosim tracks the model at each corner's supply while the dark current ramps from 0 to 10 uA in 30 us and back, with 15 us held at 0, at the top and at 0 again. The comparator's reference moves by delta, 0.3 of the corner's step, on alternate strobes, as in the logic bench. The largest deviation of out from vref, either sign, is taken from 5 us after the search to the end of the ramp run, and over the last 10 us of each hold. Level changes are counted in those three windows at constant current, and a jump is a change of more than one level from one clock edge to the next. Two more runs search a level near each end, then set the input current so that code 63 sits 3.5 steps below vref, or code 0 3.5 steps above it (half cell off); their levels are read over the last 10 us. The model's output limit is lifted as for the calibration (the ramp's input term stays far below the fitted knee).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - delta (mV)
+     - Levels on the ramp
+     - Largest deviation on the ramp (mV)
+     - Largest deviation held (mV)
+     - Level changes held
+     - Jumps
+     - Top end: levels, changes
+     - Bottom end: levels, changes
+   * - tt
+     - 4.02
+     - 47 to 62
+     - 6.72
+     - 2.60
+     - 0
+     - 0
+     - 127 to 127, 0
+     - 0 to 0, 0
+   * - ss_hot_low
+     - 3.56
+     - 68 to 83
+     - 5.81
+     - 2.06
+     - 0
+     - 0
+     - 127 to 127, 0
+     - 0 to 0, 0
+   * - ss_cold_low
+     - 3.16
+     - 83 to 98
+     - 5.19
+     - 2.37
+     - 0
+     - 0
+     - 127 to 127, 0
+     - 0 to 0, 0
+   * - ff_cold_low
+     - 3.35
+     - 74 to 90
+     - 5.26
+     - 2.76
+     - 0
+     - 0
+     - 127 to 127, 0
+     - 0 to 0, 0
+   * - ff_hot_high
+     - 4.99
+     - 16 to 31
+     - 8.40
+     - 3.50
+     - 0
+     - 0
+     - 127 to 127, 0
+     - 0 to 0, 0
+
+No miss at any corner.

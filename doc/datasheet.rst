@@ -48,7 +48,7 @@ Baseline tracking
 
 The logic can follow the baseline after the search. While ``done`` and the synchronised ``track`` are high, it strobes the comparator every second cycle, against ``vref`` raised by a dead band on one strobe and lowered by it on the next (the logic's ``band_up`` and ``band_down``). Inside the band the decisions alternate, so the code holds still. Four equal decisions in a row move the code and the half cell together, as one 7-bit level, one step toward ``vref``. The level saturates at both ends. Dropping ``track`` freezes the level and clears the vote, and a rising ``en`` starts a full search from 100000 at any time. The system is meant to raise ``track`` only in the quiet part of each shot period, after the last range gate, so that no return lands on a strobe, and the vote rejects a dark count.
 
-Only the logic is built. The switched current that moves the comparator's reference is not, so ``band_up`` and ``band_down`` reach buffers that drive nothing, the vote would not settle, and ``track`` must be held low. Tracking has no bench yet (signoff/pending).
+Only the logic is built. The logic bench checks it around the model in ten cases with a behavioural dead band of 0.3 step (both ends, a dark count on a strobe, track raised during a search and dropped mid-vote, en and rst_n while tracking, a current step while tracking, no strobe while track is low), and on the model it stays within 8.4 mV of vref while the dark current ramps from 0 to 10 uA and back (``make records`` on commit 983ffbf, doc/records.rst). The switched current that moves the comparator's reference is not, so ``band_up`` and ``band_down`` reach buffers that drive nothing, the vote would not settle, and ``track`` must be held low. Tracking has no bench yet (signoff/pending).
 
 Characteristics
 ---------------
@@ -442,7 +442,7 @@ The search is rtl/sar_search.sv, one always_ff block with an asynchronous reset,
      - Result
    * - logic bench
      - the logic in d_cosim around the model with the typical fit, a behavioural decision for the comparator, 64 calibrations that need each code from 0 to 63 once, four beyond the ends, and the four sequences above (one-cycle en, en dropped, a second edge, rst_n mid-search); every cycle of each case is checked against the code that the model's baseline predicts, strobe and done
-     - 64 codes, 0 failures in 72 cases
+     - 64 codes, 0 failures in 72 calibrations and 10 tracking cases (``signoff sim`` of the logic bench on the tree of commit c8dce08)
    * - reset test
      - Icarus, with en and cmp floating and the clock unknown; every output bit checked for x or z after rst_n falls and after four clock edges
      - 0 unknown outputs

@@ -249,7 +249,7 @@ These findings come from reading the landed channel (commit 84e297a) for what a 
      - serious
      - baseline tracking with a dead band: the logic follows the baseline after done while track is high
      - tracking bench (tracking_error, baseline_wander) at every corner, logic bench tracking cases
-     - open. The logic's tracking (track input, vote of four, 7-bit level, band_up and band_down) is in rtl/sar_search.sv on commit 4ac2931 and passes the reset test; the dead band circuit, the tracking bench and the logic bench's tracking cases are not built
+     - open. The logic's tracking (track input, vote of four, 7-bit level, band_up and band_down) is in rtl/sar_search.sv on commit 4ac2931 and passes the reset test and the logic bench's ten tracking cases (0 failures, logic bench at tt on commit 719004a); on the model it holds within 8.4 mV of vref during a 0 to 10 uA ramp with no level change at constant current (make records on commit 983ffbf). The dead band circuit and the tracking bench are not built
    * - 30
      - 1 mA for 10 ns holds out saturated for about 90 ns, then out undershoots by 190 mV and sits about +30 mV high 700 to 800 ns later, a false echo at a 10 mV threshold
      - serious
@@ -285,7 +285,7 @@ These findings come from reading the landed channel (commit 84e297a) for what a 
      - serious
      - a dead band of about half the largest step on each side, the reference moved up and down on alternate strobes
      - baseline_wander at every corner, logic bench cases for both references
-     - open. The logic alternates band_up and band_down and needs four equal decisions in a row, so inside the band it holds still; the circuit is not built
+     - open. The logic alternates band_up and band_down and needs four equal decisions in a row, so inside the band it holds still, which the logic bench shows with a behavioural dead band of 0.3 step; the circuit is not built
    * - 36
      - a passive clamp on in leaks 47 to 92 uA at 125 C and takes the trim range and transimpedance at ss_hot_low
      - serious

@@ -18,7 +18,7 @@ We keep the circuit blocks in `circuits/`, one subcircuit a file. `core` wires `
 
 A Verilog-A model of the channel (models/towpath_channel.va, compiled with OpenVAF) is fitted at each corner from the extracted core and the dac alone, and agrees with the channel on transistors within 0.14 dB on the transimpedance at 1 MHz. It stands in for the channel in the logic bench, which runs the search over every code and the awkward en and rst_n sequences, and in the long records (doc/records.rst). The search logic also goes through the kit's stock OpenROAD flow on sky130hd (flow/run_flow.sh).
 
-After the search, the logic can follow the baseline while a level input `track` is high: it strobes the comparator every second cycle against vref moved up and down by a dead band in turn (outputs band_up and band_down, buffered into channel_rest), and moves the code and half cell as one 7-bit level one step after four equal decisions in a row. Only the logic of it is built. The dead band circuit, the tracking bench and the overload path for strong returns are not, and stand in signoff/pending, so `track` must be held low.
+After the search, the logic can follow the baseline while a level input `track` is high: it strobes the comparator every second cycle against vref moved up and down by a dead band in turn (outputs band_up and band_down, buffered into channel_rest), and moves the code and half cell as one 7-bit level one step after four equal decisions in a row. The logic bench checks it cycle by cycle around the model in ten tracking cases, and `make records` runs it on the model while the dark current ramps from 0 to 10 uA and back (doc/records.rst). The dead band circuit, the tracking bench and the overload path for strong returns are not, and stand in signoff/pending, so `track` must be held low.
 
 ## Layout
 
@@ -81,7 +81,8 @@ The planted faults are patches in tests/faults, each applied by signoff to a cop
 |---|---|---|
 | feedback_tap_at_output | the post-amplifier's inverting input wired to out, so G = 1 | transimpedance |
 | dac_bit4_eight_units | bit 4 of the DAC built from the 8-unit group | model_dac_line (the model's straight baseline) |
-| request_while_busy | the search takes a request while busy, so a second en edge restarts it | logic_bench (case second_en_edge) |
+| request_while_busy | the search takes a request while busy, so a second en edge restarts it | logic_bench (cases second_en_edge and reset_mid_search) |
+| vote_kept_when_track_drops | dropping track leaves the vote as it stood, so the level steps after fewer than four fresh decisions | logic_bench (case track_dropped_mid_vote) |
 | follower_well_on_vdd | the follower's n-well tied to vdd in the layout | LVS of core |
 
 ## Use

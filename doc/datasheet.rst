@@ -30,7 +30,7 @@ Operation
 
 The regulated common-gate stage holds ``in`` near 0.53 V at tt (CI) and passes the SiPM current into RL (8 kOhm) at ``tia_out``. M1 carries the 133 uA sink current less the input current, and the booster M2 (390 uA) with R2 and C2 places the input pole pair near 58 MHz with a damping of 0.60 at tt (CI). The post-amplifier is a two-stage amplifier in non-inverting feedback with a gain of 36/25 from one unit resistor, so the follower's gate-source voltage and the pair's gm leave both the gain and the output level, and the trimmed ``tia_out`` sits at vref/1.44 = 0.76 V.
 
-The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.35 uA into ``tia_out``, 10.8 mV a step at ``out`` at tt (681 mV from code 0 to 63, CI), and the half cell adds half a step after the search to centre the residual error.
+The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.285 uA into ``tia_out``, 13.41 mV a step at ``out`` near the calibrated code at tt, and the half cell adds 0.684 uA (0.53 of a step) after the search to centre the residual error (model bench at tt, ``bash .ci/run`` on a clean clone of commit fb57beb). The range from code 0 to 63 reads less than 63 steps at ``out`` (681 mV at tt), because the low codes take ``out`` below the post-amplifier's input range.
 
 Calibration
 -----------
@@ -182,6 +182,23 @@ The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot
 Transient runs are noiseless, so the noise at the decision is estimated. At ff_hot_high, the corner of the largest step (16.6 mV near the calibrated code, model bench in CI), the residual after the half cell lies between -7.7 and 9.0 mV, three times the 1.33 mV output noise is 4.0 mV, and the mismatch run's worst error there (which holds quantisation, comparator offset and DAC steps together) is 10.2 mV. The plain sum of the last two stays under the 20 mV limit.
 
 The rise row holds a 20 uA pulse. A small pulse is slower: 1 uA rises in 9.9 ns at tt and 17.4 ns at ss_cold_low on the extracted core (a copy of the pulse bench, ``signoff sim`` on commit 4aea996), because the post-amplifier's loop gain is only 8 to 11 and its gain sags between 1 and 20 MHz. This is open for the next cut (design review, finding 27).
+
+Supply rejection
+----------------
+
+The ac bench also drives ``vdd`` with a small signal at the calibrated code, with ``iref`` and ``vref`` held by the bench, and prints the gain from ``vdd`` to ``out``. The specification sets no limit yet, so the three rows are printed and gate nothing. The figures are the extracted core's, from ``bash .ci/run`` on a clean clone of commit fb57beb with an empty HOME.
+
+=========== ============ ============= ==============
+Corner      1 MHz (dB)   10 MHz (dB)   100 MHz (dB)
+=========== ============ ============= ==============
+tt          -20.0        -6.8          -4.4
+ss_hot_low  -19.2        -7.4          -7.2
+ss_cold_low -19.2        -6.2          -3.6
+ff_cold_low -20.6        -8.7          -0.6
+ff_hot_high -20.2        -5.7          -7.3
+=========== ============ ============= ==============
+
+A ripple on the supply reaches ``out`` at a tenth of its size at 1 MHz and at about half of it or more above 10 MHz, so the supply must be quiet within the shot period. The path has not been traced yet.
 
 Trim coverage
 -------------

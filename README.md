@@ -52,11 +52,14 @@ The core is 277 x 300 um (83,100 um2), drawn by `make layout` on commit 8aed547 
 | logic_cases | RTL in d_cosim around the model | at least 64 | 64 | not held here | not held here | not held here | not held here |
 | logic_reset | RTL in Icarus | at most 0 | 0 | not held here | not held here | not held here | not held here |
 | flow_violations | routed search logic | at most 0 | 0 | not held here | not held here | not held here | not held here |
-| setup_slack_slow | routed search logic | at least 0 ns | 8.11 | not held here | not held here | not held here | not held here |
-| hold_slack_slow | routed search logic | at least 0 ns | 0.638 | not held here | not held here | not held here | not held here |
-| setup_slack_fast | routed search logic | at least 0 ns | 9.276 | not held here | not held here | not held here | not held here |
-| hold_slack_fast | routed search logic | at least 0 ns | 0.162 | not held here | not held here | not held here | not held here |
+| setup_slack_slow | routed search logic | at least 0 ns | 7.851 | not held here | not held here | not held here | not held here |
+| hold_slack_slow | routed search logic | at least 0 ns | 0.623 | not held here | not held here | not held here | not held here |
+| setup_slack_fast | routed search logic | at least 0 ns | 9.177 | not held here | not held here | not held here | not held here |
+| hold_slack_fast | routed search logic | at least 0 ns | 0.155 | not held here | not held here | not held here | not held here |
 | model_dac_line | model fit, schematic dac | at most 0.1 LSB | 3.178e-05 | 1.485e-05 | 1.883e-05 | 3.224e-05 | 2.292e-05 |
+| supply_gain_1mhz | channel, extracted core | no limit, stretch | -20 | -19.22 | -19.17 | -20.57 | -20.18 |
+| supply_gain_10mhz | channel, extracted core | no limit, stretch | -6.802 | -7.387 | -6.187 | -8.655 | -5.669 |
+| supply_gain_100mhz | channel, extracted core | no limit, stretch | -4.414 | -7.238 | -3.648 | -0.6369 | -7.307 |
 
 Each cell gives the row's worst point at that corner (dark current 0 and 5 uA where the row names both). The source column says what was simulated. "Channel, extracted core" is the whole channel with the core as Magic extracts it and the dac, comparator and kit buffers as schematic, with the search logic in d_cosim. Where a cell holds two or three figures, they are the extracted core, the schematic core and the model, in that order. The linearity row is stated on the schematic by the specification, and its bench instantiates the core's schematic blocks. The mismatch rows run 16 samples at tt, ss_cold_low and ff_hot_high, and "not held here" marks a corner where a row is not stated. model_dac_line is a row of the project's own (signoff/towpath.toml), which holds the dac to the straight baseline that the model assumes.
 

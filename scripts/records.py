@@ -237,9 +237,8 @@ def tracking(values, supply, folder):
     rst_n += [(bench.POWER_ON_RESET * period, 0.0), (bench.POWER_ON_RESET * period + bench.EDGE, supply)]
 
     def run_start(start, stop):
-        for points, at, high in ((en, 1, 1), (en, 28, 0), (track, 2, 1), (track, (stop - start) / period, 0)):
-            instant = start + at * period
-            points += [(instant, points[-1][1]), (instant + bench.EDGE, supply * high)]
+        bench.edges(en, start, bench.CALIBRATION["en"], supply)
+        bench.edges(track, start, ((2, 1), ((stop - start) / period, 0)), supply)
 
     def drive(instant, amperes, edge=bench.CURRENT_EDGE):
         current.extend([(instant, current[-1][1]), (instant + edge, amperes)])

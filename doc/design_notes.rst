@@ -130,3 +130,11 @@ Clock period handed to synthesis
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The stock flow passes the SDC's clock period to ABC as picoseconds, so the 100 ns clock was read as 100 ps during synthesis. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to 100000.
+
+Tracking and the channel in use
+-------------------------------
+
+A planted fault after a port change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel's subcircuit line gained band_up and band_down for the dead band. The feedback tap fault's patch carries that line as context, so it stopped applying. `bash .ci/run` on a clean clone of commit fb57beb ended with towpath's faults at 2 of 3, although its spec check passed 23 of 23 items. The patch was regenerated with the same first lines in commit f49d54b. The ac bench on the patched copy then read 77.08 dBohm at tt, against 78 (`signoff sim`). Any patch whose context holds a port line must be regenerated whenever that line changes.

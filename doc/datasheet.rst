@@ -3,7 +3,7 @@ towpath-sipm receive channel
 
 The channel converts the current of a 30 pF SiPM into a voltage at ``out`` with a transimpedance of about 80 dBohm and a rise time under 12 ns, and trims its own output baseline onto ``vref`` at every power-up. It runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 125 C on SKY130.
 
-The core (TIA, post-amplifier and bias) is drawn and every figure marked extracted below simulates Magic's extraction of it with capacitance. The DAC, the comparator and the logic buffers are schematic with estimated wire loads, and the search logic runs in d_cosim. A Verilog-A model of the channel, fitted at each corner from the extracted core and the dac, is given for system simulation. Each figure names its run and its source (schematic, extracted or model). "CI" is the CI run named in the README's results section (commit fb57beb, whose analog figures equal those of the earlier run at commit 7f9f03e).
+The core (TIA, post-amplifier and bias) is drawn and every figure marked extracted below simulates Magic's extraction of it with capacitance. The DAC, the comparator and the logic buffers are schematic with estimated wire loads, and the search logic runs in d_cosim. A Verilog-A model of the channel, fitted at each corner from the extracted core and the dac, is given for system simulation. Each figure names its run and its source (schematic, extracted or model). "CI" is the CI run named in the README's results section (commit 049739b, whose analog figures equal those of the earlier runs at commits 7f9f03e and fb57beb).
 
 Ports
 -----
@@ -465,7 +465,7 @@ The search is rtl/sar_search.sv, one always_ff block with an asynchronous reset,
      - 0 unknown outputs
    * - stock flow
      - the kit's OpenROAD flow on sky130hd (flow/run_flow.sh), 100 ns clock, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty with a 5 % derate, then OpenSTA on the routed design one corner at a time
-     - 0 routing and antenna violations; setup slack 7.85 ns slow and 9.18 ns fast, hold slack 0.62 ns slow and 0.16 ns fast
+     - 0 routing and antenna violations; setup slack 7.88 ns slow and 9.19 ns fast, hold slack 0.62 ns slow and 0.16 ns fast
 
 The kit has no Liberty at 125 C or 1.62 V, so the flow's slow corner is ss at 100 C and 1.60 V. The kit's ss Liberty at -40 C and 1.60 V was not run. en and rst_n are asynchronous, bounded to 10 ns from their pins and not timed for hold; cmp has an input delay of 1 to 50 ns after the clock and the outputs an output delay of 0 to 90 ns, which leaves the DAC and the comparator the rest of the cycle.
 

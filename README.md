@@ -52,9 +52,9 @@ The core is 277 x 300 um (83,100 um2), drawn by `make layout` on commit 8aed547 
 | logic_cases | RTL in d_cosim around the model | at least 64 | 64 | not held here | not held here | not held here | not held here |
 | logic_reset | RTL in Icarus | at most 0 | 0 | not held here | not held here | not held here | not held here |
 | flow_violations | routed search logic | at most 0 | 0 | not held here | not held here | not held here | not held here |
-| setup_slack_slow | routed search logic | at least 0 ns | 7.851 | not held here | not held here | not held here | not held here |
+| setup_slack_slow | routed search logic | at least 0 ns | 7.881 | not held here | not held here | not held here | not held here |
 | hold_slack_slow | routed search logic | at least 0 ns | 0.623 | not held here | not held here | not held here | not held here |
-| setup_slack_fast | routed search logic | at least 0 ns | 9.177 | not held here | not held here | not held here | not held here |
+| setup_slack_fast | routed search logic | at least 0 ns | 9.188 | not held here | not held here | not held here | not held here |
 | hold_slack_fast | routed search logic | at least 0 ns | 0.155 | not held here | not held here | not held here | not held here |
 | model_dac_line | model fit, schematic dac | at most 0.1 LSB | 3.178e-05 | 1.485e-05 | 1.883e-05 | 3.224e-05 | 2.292e-05 |
 | supply_gain_1mhz | channel, extracted core | no limit, stretch | -20 | -19.22 | -19.17 | -20.57 | -20.18 |
@@ -63,7 +63,7 @@ The core is 277 x 300 um (83,100 um2), drawn by `make layout` on commit 8aed547 
 
 Each cell gives the row's worst point at that corner (dark current 0 and 5 uA where the row names both). The source column says what was simulated. "Channel, extracted core" is the whole channel with the core as Magic extracts it and the dac, comparator and kit buffers as schematic, with the search logic in d_cosim. Where a cell holds two or three figures, they are the extracted core, the schematic core and the model, in that order. The linearity row is stated on the schematic by the specification, and its bench instantiates the core's schematic blocks. The mismatch rows run 16 samples at tt, ss_cold_low and ff_hot_high, and "not held here" marks a corner where a row is not stated. model_dac_line is a row of the project's own (signoff/towpath.toml), which holds the dac to the straight baseline that the model assumes.
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of main at commit fb57beb, beside a copy of shared, on 2026-12-24. Its spec check passed 23 of 23 items for towpath, and core ended SIGNOFF PASS. towpath ended SIGNOFF FAIL on one planted fault, feedback_tap_at_output, whose patch no longer applied to the channel's new pins. The patch was regenerated in commit f49d54b, and the ac bench on the patched copy reads 77.08 dBohm at tt (`signoff sim`), so the fault is caught again. The run took 48 min 31 s, because other simulations shared the eight cores. Every analog figure equals that of the run before it at commit 7f9f03e, whose circuits are the same. The slack rows are those of the logic with tracking, and the supply_gain rows are new. The core's own row (signoff/core.toml) is 80.30, 79.11, 78.24, 78.85 and 82.13 dBohm at the five corners in that order. The schematic figures are `signoff sim signoff/towpath.toml ac pulse noise stability --schematic` at the five corners on commit 8aed547, whose circuits are those simulated here (only comments of the dac changed since). The model figures are the model bench's, in the same CI run. The table is printed by `make results` (scripts/results_table.py with `--schematic`). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
+Run: `bash .ci/run` with an empty HOME on a clean clone of main at commit 049739b, beside a copy of shared, on 2026-12-24. It ended SIGNOFF PASS for towpath (spec 23 of 23 items, faults 4 of 4 caught) and for core, and took 25 min 39 s. Every analog figure equals that of the runs at commits 7f9f03e and fb57beb, whose circuits are the same. The slack rows are those of the logic with tracking, and the supply_gain rows are new. The core's own row (signoff/core.toml) is 80.30, 79.11, 78.24, 78.85 and 82.13 dBohm at the five corners in that order. The schematic figures are `signoff sim signoff/towpath.toml ac pulse noise stability --schematic` at the five corners on commit 8aed547, whose circuits are those simulated here (only comments of the dac changed since). The model figures are the model bench's, in the same CI run. The table is printed by `make results` (scripts/results_table.py with `--schematic`). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
 
 A small pulse is slower than the 20 uA pulse that the rise row holds: 1 uA rises in 9.9 ns at tt and 17.4 ns at ss_cold_low on the extracted core, because the post-amplifier's loop gain is only 8 to 11 (doc/design_review.rst, finding 27, open for the next cut).
 

@@ -20,8 +20,11 @@ Cload out 0 1p
 xchannel vdd 0 in out iref vref code5 code4 code3 code2 code1 code0 half strobe band_up band_down cmp channel
 
 * BENCH LOGIC DRIVES
+* The clock is a sine, whose 70 % crossing, where the logic's bridge sees each rising edge, falls
+* 0.7 ns after 50 ns as a 1 ns ramp's would. A sine has no corners, so the simulator takes no
+* breakpoints at the clock edges, which held half the run's time points with a pulse clock.
 * en rises at the supply's 90 % point.
-Vclk clk_source 0 PULSE(0 {vdd} 50n 1n 1n 49n 100n)
+Vclk clk_source 0 SIN({vdd/2} {vdd/2} 10Meg 0 0 -145.8)
 Rclk clk_source clk 50
 Cclk clk 0 20f
 Vrst rst_source 0 PWL(0 0 500n 0 501n {vdd})
@@ -59,7 +62,7 @@ Rdown down_drive band_down 1k
 .control
 set num_threads=1
 save vdd out vref en done vsipm#branch code5 code4 code3 code2 code1 code0 half strobe iref in
-tran 0.5n 4.4u
+tran 0.5n 4.4u 0 5n
 
 * POWER-UP ORDER
 * The first strobe must come after the output has settled, and iref must sit above ground.

@@ -18,13 +18,24 @@ Isipm 0 sipm dc 0 ac 1
 set num_threads=1
 
 * TRIM RANGE
-alterparam code = 0
-reset
+* Every code pin low, then high, by altering the sources in place as the trim search does
+let supply = @vdd[dc]
+set supply = "$&supply"
+alter vcode5 dc = 0
+alter vcode4 dc = 0
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
 op
 let out_code0_v = v(out)
 set out_code0 = "$&out_code0_v"
-alterparam code = 63
-reset
+alter vcode5 dc = $supply
+alter vcode4 dc = $supply
+alter vcode3 dc = $supply
+alter vcode2 dc = $supply
+alter vcode1 dc = $supply
+alter vcode0 dc = $supply
 op
 let out_code63_v = v(out)
 set out_code63 = "$&out_code63_v"

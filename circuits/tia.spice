@@ -31,8 +31,21 @@ XCF filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.9 pF, 57 ns for start-
 * A flipped follower holds the R2 return well below R2 from DC upward, because a plain
 * decoupled replica adds its own 2 kOhm or more to R2 below the decoupling corner.
 XMF drive filtered return return sky130_fd_pr__pfet_01v8_lvt w=58 l=0.35 ad=16.82 as=16.82 pd=116.58 ps=116.58 ; gm/ID 12 at L 0.35, 60 uA, short for a pole near 90 MHz
-XIF drive nbias drive_source vss sky130_fd_pr__nfet_01v8 w=51.4 l=4 ad=14.91 as=14.91 pd=103.38 ps=103.38 ; nbias density, 57 uA
+XIF drive drive_bias drive_source vss sky130_fd_pr__nfet_01v8 w=51.4 l=4 ad=14.91 as=14.91 pd=103.38 ps=103.38 ; gm/ID 10 at L 4, 57 uA
 XRIF drive_source vss vss sky130_fd_pr__res_high_po_0p69 l=4.19 ; 2.5 kOhm, 150 mV
 XMS return drive vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 15 at L 0.35, 40 uA shunt
 XIU return pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58 ; pweak density, 100 uA
+
+* RETURN BUFFER BIAS
+* The return buffer collapses during an overload and XIF's gate charge swings with its drain, so
+* XIF takes its gate from a diode of its own, fed from pweak, rather than from nbias.
+XFP drive_bias pweak vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 ad=0.84 as=0.84 pd=6.38 ps=6.38 ; 5.7 uA, narrower than pweak density because its drain sits 0.35 V lower
+XFD drive_bias drive_bias diode_source vss sky130_fd_pr__nfet_01v8 w=5.14 l=4 ad=1.49 as=1.49 pd=10.86 ps=10.86 ; XIF density
+XRFD diode_source vss vss sky130_fd_pr__res_high_po_0p35 l=24.16 ; 25 kOhm, ten times XRIF
+
+* OVERLOAD CLAMP
+* Once the input passes I1, M1 cuts off and the booster drives gate towards ground, A0 times faster
+* than in rises. XOC then sinks the excess at in. At the baseline its gate sits about 0.7 V above its
+* source, so it leaks nothing measurable at the 50 uA pulse.
+XOC vss gate in in sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58 ; 0.6 V of Vsg sinks 730 uA at tt, short for speed
 .ends tia

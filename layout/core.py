@@ -842,21 +842,25 @@ def tia():
         "XMD": "shift shift replica replica",
         "XIK": "shift nbias shift_source vss",
         "XMF": "drive filtered return return",
-        "XIF": "drive nbias drive_source vss",
+        "XIF": "drive drive_bias drive_source vss",
         "XMS": "return drive vss vss",
         "XIU": "return pweak vdd vdd",
+        "XFP": "drive_bias pweak vdd vdd",
+        "XFD": "drive_bias drive_bias diode_source vss",
+        "XOC": "vss gate in in",
         "XRI1": "sink vss",
         "XRL": "tia_out vss",
         "XR2": "gate return",
         "XRIK": "shift_source vss",
         "XRF": "shift filtered",
         "XRIF": "drive_source vss",
+        "XRFD": "diode_source vss",
         "XC2": "gate vss",
         "XCF": "filtered vss",
     }
 
     # Current sinks and their source resistors
-    sinks = ["XI1", "XRI1", "XIF", "XRIF"]
+    sinks = ["XI1", "XRI1", "XIF", "XRIF", "XFD", "XRFD"]
     placed = row(cell, devices, sinks, 0, 0, 1.5)
     top = max(p.box[3] for p in placed.values())
 
@@ -864,8 +868,9 @@ def tia():
     # Nets reached only from the row above sit at the top of a channel and those only from below at its
     # bottom, so that fewer drops cross; clear_x moves the drops that still would.
     wiring = Wiring(cell)
-    sink_nets = ["vss", "nbias", "in", "sink", "drive_source", "shift_source", "drive"]
-    signal_nets = ["pcasc", "pweak", "gate", "tia_out", "return", "replica", "filtered", "drive", "shift", "stack"]
+    sink_nets = ["vss", "nbias", "in", "sink", "drive_source", "shift_source", "drive", "drive_bias", "diode_source"]
+    signal_nets = ["in", "drive_bias", "pcasc", "pweak", "gate", "tia_out", "return", "replica", "filtered", "drive",
+                   "shift", "stack"]
     top += 1.5 + len(sink_nets) * TRACK_PITCH
     wiring.channel(sink_nets, top)
 
@@ -877,7 +882,7 @@ def tia():
     wiring.channel(signal_nets, top)
 
     # PMOS sources, cascode and return follower
-    sources = ["XIB", "XIPC", "XIU", "XMF", "XMD", "XRT", "XIP.0"]
+    sources = ["XIB", "XIPC", "XIU", "XMF", "XMD", "XRT", "XIP.0", "XFP", "XOC"]
     row_placed = row(cell, devices, sources, 0, top + 2.0, 1.5)
     placed.update(row_placed)
     supply_nets = ["vss", "vdd", "pbias", "feed"]

@@ -8,8 +8,10 @@ from towpath.measure import (
     decibels,
     find_pulses,
     gain_errors_pct,
+    largest_departure,
     mean_over,
     overshoot_pct,
+    recovery_time,
     settle_time,
     step_response,
     value_at,
@@ -225,3 +227,54 @@ def test_decibels():
     assert decibels(2e4) == pytest.approx(86.0206)
     with pytest.raises(MeasureError):
         decibels(-1e4)
+
+
+# OVERLOAD
+
+def decay(height, tau, start=10e-9, stop=1e-6, step=0.1e-9, baseline=1.1):
+    times = [i * step for i in range(int(round(stop / step)) + 1)]
+    return times, [baseline + (height * math.exp(-(t - start) / tau) if t >= start else 0.0) for t in times]
+
+
+@pytest.mark.parametrize("height", [0.3, -0.3])
+def test_recovery_of_an_exponential_either_sign(height):
+    t, y = decay(height, 20e-9)
+    assert recovery_time(t, y, 1.1, 0.01, 10e-9, 900e-9) == pytest.approx(20e-9 * math.log(30), rel=0.005)
+
+
+def test_recovery_skips_an_excluded_bump_only():
+    t, y = decay(0.3, 10e-9)
+    bump = [value + (0.05 if 300e-9 < time < 320e-9 else 0.0) for time, value in zip(t, y)]
+    assert recovery_time(t, bump, 1.1, 0.01, 10e-9, 900e-9, [(290e-9, 400e-9)]) == pytest.approx(
+        10e-9 * math.log(30), rel=0.005)
+    assert recovery_time(t, bump, 1.1, 0.01, 10e-9, 900e-9) == pytest.approx(310e-9, abs=0.2e-9)
+
+
+def test_recovery_is_the_whole_span_when_never_back():
+    t, y = decay(0.3, 1e-6)
+    assert recovery_time(t, y, 1.1, 0.01, 10e-9, 900e-9) == pytest.approx(890e-9, abs=0.2e-9)
+
+
+def test_recovery_window_must_lie_in_the_record():
+    t, y = decay(0.3, 10e-9)
+    with pytest.raises(MeasureError):
+        recovery_time(t, y, 1.1, 0.01, 10e-9, 2e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_departure_keeps_its_sign_in_either_order(order):
+    t = [i * 1e-9 for i in range(101)]
+    bumps = [(20, 0.015), (60, -0.02)]
+    if order:
+        bumps = [(20, -0.02), (60, 0.015)]
+    y = [1.0 + sum(height for at, height in bumps if at <= i < at + 5) for i in range(101)]
+    expected = -0.02
+    assert largest_departure(t, y, 1.0, 0.0, 100e-9) == pytest.approx(expected)
+    assert largest_departure(t, y, 1.0, 0.0, 100e-9, [(55e-9, 70e-9)] if not order else [(15e-9, 30e-9)]) == (
+        pytest.approx(0.015))
+
+
+def test_largest_departure_needs_samples_outside_the_windows():
+    t = [i * 1e-9 for i in range(101)]
+    with pytest.raises(MeasureError):
+        largest_departure(t, [1.0] * 101, 1.0, 10e-9, 50e-9, [(0.0, 60e-9)])

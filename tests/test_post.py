@@ -72,7 +72,7 @@ def test_pulse_post_measures_the_first_of_two_pulses(tmp_path):
     assert figures["overshoot_pct"] == pytest.approx(analytic_overshoot_pct(0.5), rel=0.01)
 
 
-SCRIPTS = ["pulse_post.py", "channel_post.py", "linearity_post.py"]
+SCRIPTS = ["pulse_post.py", "channel_post.py", "linearity_post.py", "overload_post.py"]
 
 
 @pytest.mark.parametrize("script", SCRIPTS)
@@ -235,3 +235,87 @@ def test_linearity_post_needs_a_small_pulse(tmp_path):
     result, figures = run_post("linearity_post.py", tmp_path)
     assert result.returncode != 0
     assert "smallest pulse" in result.stderr
+
+
+# OVERLOAD
+
+RETURN_ONSET = 50e-9
+RETURN_END = 61e-9
+PROBES = (212e-9, 612e-9)
+
+
+def overload_record(tau, height, tail=0.0, probe_gain=1e4, stop=1.08e-6, step=0.25e-9, peak=1e-3):
+    """A return, an output that decays from height with tau after it, two probes and a late bump of tail."""
+    times = [i * step for i in range(int(round(stop / step)) + 1)]
+    current, out, line = [], [], []
+    for t in times:
+        drive = peak * trapezoid(t, RETURN_ONSET, RETURN_END - 1e-9, 2e-9)
+        probe = sum(2e-6 * trapezoid(t, at, at + 10e-9, 2e-9) for at in PROBES)
+        level = 1.1 + probe_gain * probe
+        if t >= RETURN_END:
+            level += height * math.exp(-(t - RETURN_END) / tau)
+            level += tail * math.exp(-((t - 800e-9) / 60e-9) ** 2)
+        elif t > RETURN_ONSET + 1e-9:
+            level += 0.5
+        current.append(drive + probe)
+        out.append(level)
+        line.append(0.9 + (0.003 if 400e-9 < t < 450e-9 else 0.0))
+    return {"time": times, "v(out)": out, "i(vsipm)": current, "nbias": line,
+            "pbias": [1.04] * len(times), "pweak": [1.25] * len(times), "dac_ref": [1.08] * len(times)}
+
+
+def write_overload(folder, weak, strong):
+    write_waveform(folder / "overload_200ua.txt", weak)
+    write_waveform(folder / "overload_1ma.txt", strong)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overload_post_known_recovery(tmp_path, sign):
+    write_overload(tmp_path, overload_record(10e-9, sign * 0.3, peak=200e-6), overload_record(20e-9, sign * 0.3))
+    result, figures = run_post("overload_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # 0.3 V decaying to the 10 mV band takes tau ln 30
+    assert figures["recovery_200ua_ns"] == pytest.approx(10 * math.log(30), rel=0.01)
+    assert figures["recovery_1ma_ns"] == pytest.approx(20 * math.log(30), rel=0.01)
+    assert figures["recovery_ns"] == pytest.approx(20 * math.log(30), rel=0.01)
+    assert figures["departure_1ma_mv"] == pytest.approx(300 * math.exp(-50 / 20), rel=0.02)
+    assert figures["probe_1ma_mv"] == pytest.approx(20, rel=0.01)
+    assert figures["nbias_late_200ua_mv"] == pytest.approx(3, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overload_post_worst_return_in_either_order(tmp_path, order):
+    # The first return recovers sooner but leaves the larger late bump
+    records = [overload_record(8e-9, 0.2, tail=0.009), overload_record(12e-9, 0.2, tail=0.004)]
+    if order:
+        records.reverse()
+    write_overload(tmp_path, *records)
+    result, figures = run_post("overload_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["recovery_ns"] == pytest.approx(12 * math.log(20), rel=0.01)
+    assert figures["departure_mv"] == pytest.approx(9, rel=0.02)
+
+
+def test_overload_post_late_echo_sets_the_recovery(tmp_path):
+    write_overload(tmp_path, overload_record(5e-9, 0.2), overload_record(5e-9, 0.2, tail=0.03))
+    result, figures = run_post("overload_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert 750 < figures["recovery_1ma_ns"] < 900
+    assert figures["departure_1ma_mv"] == pytest.approx(30, rel=0.02)
+
+
+def test_overload_post_needs_the_probes(tmp_path):
+    blind = overload_record(10e-9, 0.2)
+    blind["i(vsipm)"] = [value if t < 150e-9 else 0.0 for t, value in zip(blind["time"], blind["i(vsipm)"])]
+    write_overload(tmp_path, overload_record(10e-9, 0.2), blind)
+    result, figures = run_post("overload_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "probe" in result.stderr
+
+
+def test_overload_post_needs_a_microsecond_of_record(tmp_path):
+    short = overload_record(10e-9, 0.2, stop=900e-9)
+    write_overload(tmp_path, short, short)
+    result, figures = run_post("overload_post.py", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}

@@ -214,3 +214,51 @@ def decibels(ratio):
     if ratio <= 0 or not math.isfinite(ratio):
         raise MeasureError(f"ratio {ratio:.4g} has no decibel value")
     return 20.0 * math.log10(ratio)
+
+
+# OVERLOAD
+
+def _excluded(instant, windows):
+    return any(begin <= instant <= end for begin, end in windows)
+
+
+def recovery_time(t, y, baseline, tolerance, start, stop, excluded=()):
+    """Time after start from which y stays within tolerance of baseline up to stop.
+
+    Samples inside the excluded windows (begin, end) are skipped. If y leaves the band at stop, the
+    whole span is returned.
+    """
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(
+            f"window {start:.4g} to {stop:.4g} s is empty or outside the record ({t[0]:.4g} to {t[-1]:.4g} s)"
+        )
+    indices = [i for i in range(bisect_left(t, start), bisect_right(t, stop)) if not _excluded(t[i], excluded)]
+    if not indices:
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s outside the excluded windows")
+    left = start
+    for i in indices:
+        departure = y[i] - baseline
+        if abs(departure) <= tolerance:
+            continue
+        left = t[i]
+        following = i + 1
+        if following < len(t) and t[following] <= stop and not _excluded(t[following], excluded):
+            after = y[following] - baseline
+            if abs(after) <= tolerance:
+                # Back inside the band between the two samples: the edge crossing ends the excursion
+                edge = math.copysign(tolerance, departure)
+                left = t[i] + (t[following] - t[i]) * (departure - edge) / (departure - after)
+    return left - start
+
+
+def largest_departure(t, y, baseline, start, stop, excluded=()):
+    """Signed value of y - baseline of largest magnitude between start and stop, outside the excluded windows."""
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(
+            f"window {start:.4g} to {stop:.4g} s is empty or outside the record ({t[0]:.4g} to {t[-1]:.4g} s)"
+        )
+    values = [y[i] - baseline for i in range(bisect_left(t, start), bisect_right(t, stop))
+              if not _excluded(t[i], excluded)]
+    if not values:
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s outside the excluded windows")
+    return max(values, key=abs)

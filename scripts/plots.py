@@ -25,6 +25,8 @@ DECKS = ROOT / "scripts" / "plotdecks"
 
 AC_CORNERS = ["tt", "ss_hot_low", "ss_cold_low", "ff_cold_low", "ff_hot_high"]
 PULSE_CORNERS = ["tt", "ss_hot_low", "ff_hot_high"]
+OVERLOAD_CORNERS = ["tt", "ss_cold_low"]
+RETURNS = {"200ua": "200 uA", "1ma": "1 mA"}
 CODE_PINS = ["v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 COLOURS = {
     "tt": "tab:blue",
@@ -267,11 +269,32 @@ def plot_calibration(label, jobs):
            caption("channel", ["tt"], label, extra=", idark 0"), "calibration.png")
 
 
+def plot_overload(label, jobs):
+    simulate("overload", OVERLOAD_CORNERS, jobs)
+    canvas, axes = new_figure(2)
+    for axis, (strength, name) in zip(axes, RETURNS.items()):
+        for corner in OVERLOAD_CORNERS:
+            folder = run_folder("overload", corner)
+            values = figures(folder)
+            waveform = read(folder / f"overload_{strength}.txt", required=("v(out)",))
+            axis.plot([value * 1e9 for value in waveform.time], waveform["v(out)"], color=COLOURS[corner],
+                      label=f"{corner}: recovery {printed(values, f'recovery_{strength}_ns', folder):.0f} ns, "
+                            f"departure {printed(values, f'departure_{strength}_mv', folder):.0f} mV")
+        axis.set_ylabel(f"out, {name} (V)")
+        axis.legend(fontsize=8, loc="upper right")
+        axis.grid(True, alpha=0.3)
+        axis.set_xlim(0, 700)
+    axes[-1].set_xlabel("Time (ns)")
+    finish(canvas, "Returns of 10 ns from 50 ns, then 2 uA probes at 212 and 612 ns",
+           caption("overload", OVERLOAD_CORNERS, label), "overload_response.png")
+
+
 PLOTS = {
     "transimpedance": plot_transimpedance,
     "pulse": plot_pulse,
     "noise": plot_noise,
     "calibration": plot_calibration,
+    "overload": plot_overload,
 }
 
 

@@ -138,3 +138,35 @@ A planted fault after a port change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The channel's subcircuit line gained band_up and band_down for the dead band. The feedback tap fault's patch carries that line as context, so it stopped applying. `bash .ci/run` on a clean clone of commit fb57beb ended with towpath's faults at 2 of 3, although its spec check passed 23 of 23 items. The patch was regenerated with the same first lines in commit f49d54b. The ac bench on the patched copy then read 77.08 dBohm at tt, against 78 (`signoff sim`). Any patch whose context holds a port line must be regenerated whenever that line changes.
+
+Overload recovery
+-----------------
+
+The runs below are ``signoff sim signoff/towpath.toml overload`` on the extracted core at the five corners, on commit bbdd536 (no clamp) and commit 22cb123 (the clamp), unless they say otherwise. Exploration means the same bench on the schematic at tt, on uncommitted working trees after commit bbdd536.
+
+Late tail carried by nbias
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without a clamp, a 1 mA return of 10 ns held out away from its baseline for 478 to 680 ns, and the bench's bias line figures put nbias 27 to 36 mV away from its level more than 50 ns after the return, against 8 to 11 mV on pbias, pweak and dac_ref. When gate collapses, the return buffer's follower turns off, drive falls to ground and XIF (51 um by 4 um, about 1.7 pF of gate) enters triode. Its gate charge then moves nbias, and nbias recovers through the reference diode in about 200 ns while it sets I1, the Ip feed and the DAC reference. XIF now takes its gate from a diode of its own (XFD with XRFD, ten times narrower, fed 5.7 uA by XFP from pweak), and with the clamp the lines stay within 0.3 mV (nbias) and 1.8 mV (pweak, ss_cold_low) of their levels after 50 ns.
+
+Return buffer bias set by width alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+XFP was first drawn at pweak density (4 um for 5.7 uA). Its drain sits about 0.35 V below that of the pweak diode, so it gave 7 uA and XIF 70.5 uA instead of 57 uA, which left the return shunt XMS 13 uA instead of 40 uA (operating point at tt, exploration). The pulse bench at ss_hot_low then rose in 9.7 ns with 4.1 % overshoot on the schematic, against 10.4 ns and 0.9 %. XFP is now 2.9 um wide and XIF carries 56.7 uA at tt.
+
+Recovery after the return
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clamp XOC (pfet_01v8_lvt, W 100, L 0.35) sinks the excess once gate falls about 0.6 V below in, which it does only when M1 has cut off. Recovery still takes 53 to 62 ns after 200 uA and 67 to 133 ns after 1 mA (worst ss_cold_low, where |Vt| of the lvt PMOS is 0.58 V and the clamp is weak), against 50 ns. The waveforms at tt show why. Gate sits near ground during the return and needs 15 to 20 ns to slew back on XIB's 390 uA, since the return buffer has collapsed and R2 no longer pulls it up. Over that time the clamp is still on and M1 is still off, so the clamp and I1 pull in 15 to 25 mV below its level. M1 then refills in from tia_out with its drain in triode, and out dips by up to 150 mV (250 mV at ss_cold_low). A wider clamp (W 200 and 300) and a clamp whose gate follows gate through a source follower, pulled down by a copy of M2, moved the 1 mA recovery only from 81 to 74 ns (exploration). Both rows stay open in signoff/pending with these figures.
+
+The clamp's gate accumulates against its n-well, which is tied to in, so gate gains about 0.3 pF to in. The rise at ss_hot_low went from 11.07 to 11.71 ns and the supply current at tt from 1.146 to 1.152 mA (``signoff sim`` ac, pulse, noise, stability and supply on commits bbdd536 and 22cb123).
+
+Clamp drawn first in its row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Placed at the left end of the PMOS row, the clamp shifted every source device to the right, and the replica's drop found no clear column (``make layout`` stopped with "no clear drop for replica"). The clamp and XFP now close the row, and the core passes DRC, LVS and extraction (``signoff run signoff/core.toml`` on commit 22cb123).
+
+Probe search on the trailing edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's measurement first searched for the 2 uA probes from the first sample within 1 % of the return's base. At tt after 1 mA that sample still carried 5 uA on the trailing edge, which became the base of the search, and the post script stopped with "no probe pulse after the return". The search now starts where the trailing edge has run its full length.

@@ -170,3 +170,34 @@ Probe search on the trailing edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench's measurement first searched for the 2 uA probes from the first sample within 1 % of the return's base. At tt after 1 mA that sample still carried 5 uA on the trailing edge, which became the base of the search, and the post script stopped with "no probe pulse after the return". The search now starts where the trailing edge has run its full length.
+
+What sets each recovery
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The second round of the overload work started from the waveforms of out, tia_out, in, gate, the return buffer (return and drive) and the post-amplifier's drains (left, right) and tail (source). They come from scratch copies of the overload bench's deck and extracted core (``signoff sim signoff/towpath.toml overload`` on commit d45b0c2, tt and ss_cold_low), rerun with those nodes saved. Scratch runs of this round are called probes below. Every probe reads recovery and departure with the bench's own measures, and the figures of the unchanged deck agree with the bench within 1 ns.
+
+After 200 uA the clamp never conducts. In rises 31 mV at tt and 32 mV at ss_cold_low, gate falls 0.25 and 0.2 V and stays above the clamp's threshold, and the return buffer collapses anyway (drive falls to 60 mV), because its shunt has only 40 uA to lend R2. M1 is off while gate is low, so tia_out sits at the Ip stack's limit (1.54 V at tt) and the post-amplifier's pair is fully switched (right drain 1.66 V, left drain down from 1.04 to 0.47 V). When the return ends, I1 takes in 10 mV below its rest before gate is back (74 ns at tt, 12 ns after the return), and M1 then refills in from tia_out, which dips 129 mV below its rest at 80 ns. The recovery is set at tt by that dip, which carries out 61 mV low at 96 ns. At ss_cold_low in dips only 5 mV, and the recovery is set by the post-amplifier itself: out peaks at 1.45 V 8 ns after tia_out has left saturation, is back at its rest 24 ns after it, and then overshoots by 12.6 mV at 110 ns while the left drain recovers on its 2 pF and 20 kOhm (about 40 ns). It stays out of the 10 mV band until 122 ns.
+
+After 1 mA gate and the return buffer collapse to ground, and in rises 144 mV at tt and 196 mV at ss_cold_low, where the clamp's |Vt| is 0.58 V. In then discharges through the weakening clamp and I1 (196 mV on 36 pF at 133 uA alone would take 53 ns), and gate stays near ground until in is back, so M1 conducts again only 25 ns (tt) and 38 ns (ss_cold_low) after the return. In is by then 28 mV (tt) and 21 mV (ss_cold_low) low, tia_out dips 194 and 131 mV, and out dips 150 and 67 mV. The recovery after 1 mA is therefore set by in's discharge, not by gate's slew.
+
+The probes with ideal elements, placed in the scratch core only, show what a fix must reach (tt unless stated, 200 uA and 1 mA recovery):
+
+- no clamp at all: 59.6 and 149.2 ns, in 266 mV up after 1 mA;
+- an ideal clamp on in (1 S above a threshold), threshold 10 mV over in's rest: 30.9 and 31.0 ns; 15 mV: 32.5 and 32.8 ns (30.6 and 31.2 ns at ss_cold_low); 20 mV: 34.9 and 52.5 ns; 30 mV: 58.2 and 67.4 ns (59.4 and 70.9 ns at ss_cold_low);
+- an ideal clamp keyed to gate (100 mS/V below a threshold), 70 mV below gate's rest: 26.0 and 26.0 ns; 100 mV: 26.3 and 50.8 ns; at 10 mS/V, 150, 300 and 450 mV: 35.0 and 51.2, 59.6 and 39.8, 59.6 and 53.2 ns;
+- an ideal limit of tia_out at 1.0 V, which stands for steering Ip away from tia_out: 46.0 and 79.4 ns alone, and 31.5 and 33.4 ns with the 15 mV clamp on in, against 32.5 and 32.8 ns without it;
+- a 50 uA pulse lifts in by 6.3 mV and takes gate 31 mV down.
+
+So the overload path must act before M1 cuts off: within about 15 mV of in's rest, or about 70 mV of gate's, against the 6 mV and 31 mV of the 50 uA pulse, and it must let go as fast as the return's trailing edge. Steering Ip gains 1 ns once in is held and was not pursued. The post-amplifier then recovers from saturation in 26 ns at tt, which is also what the 50 uA pulse itself takes.
+
+Overload detectors tried
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt replaced the clamp XOC in the scratch extracted core by the devices below, at the bench's five corners (tt, ss_hot_low, ss_cold_low, ff_cold_low, ff_hot_high). The calibrated codes without a detector are 31, 41, 49, 45 and 15, and a higher code means the detector draws current from in at rest.
+
+- A copy of M2 (W 20.8, L 0.5, a sixteenth) against a copy of XIB at 1.25 of its current, a PMOS common-source stage into a 5 uA sink and an NMOS clamp (W 20, L 0.15). The loop acts as a comparator with about 1 ns of delay, and the clamp, able to sink several mA, pulled in down to about 0.15 V, after which M1 refilled it from tia_out with its drain in triode: 86.5 and 292.7 ns at tt.
+- The same copy with a PMOS diode that keeps a standing current at rest (the XIB copy at 0.81 of the M2 copy), a PMOS mirror of about 5 into an offset sink of 28 uA from drive_bias, and an NMOS diode mirrored 80 times into the clamp (W 33.6, L 0.15). This is the best of the round: 24.2 and 40.7 ns at tt, 34.8 and 58.9 ns at ss_cold_low, 45.5 and 101.0 ns at ss_hot_low. At ff_cold_low and ff_hot_high the detector conducts at rest (codes 57 and 63), and at ss_cold_low the standing current falls to 4 nA, which makes it slow. The threshold is a difference of two currents, so it multiplies the spread of their ratio.
+- A copy of M2 at a thirty-second, whose whole current runs through the PMOS diode and is mirrored against an offset sink from drive_bias (17 uA), with the clamp on the high-impedance node or behind an NMOS diode. It conducts at rest at ff_hot_high (code 63) and recovers in 55.9 to 126.4 ns after 1 mA elsewhere. The operating points show why: the copy carries 11.7 uA at tt, 7.0 uA at ss_cold_low and 13.5 uA at ff_hot_high against the 12.2 uA it should take from M2, because its drain sits at 1.18, 0.86 and 1.55 V while M2's sits at gate (1.22 to 1.33 V), and at L 0.5 its current follows its drain.
+- An NMOS pair comparing gate with the replica node (16 uA tail) feeding the same mirror and clamp. The clamp came on after gate had collapsed and then let go too late, so in fell 28 to 510 mV below its rest after the return: 68.1 to 257.7 ns after 200 uA and 141.1 to 548.4 ns after 1 mA at tt, for three settings of the offset sink and the clamp's diode.
+
+None of these is better than the first cut at every corner, so the circuit stays as it is on commit d45b0c2, with XOC and its 0.3 pF on gate. A detector for the next round must hold its copy of M2 at M2's own drain voltage, and take its reference from M2's actual current rather than from a copy of XIB, because R2 carries 8 uA (tt) to 33 uA (ss_cold_low) of the booster current at rest.

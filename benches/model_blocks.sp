@@ -19,8 +19,8 @@ Vcode0 code0 0 0
 Vhalf half 0 0
 
 * COMPARATOR
-* Input at the reference with the clock low, as it sits between decisions
-xcomparator vdd 0 cmp_inp cmp_inn 0 cmp_q comparator
+* Input at the reference with the clock low and the dead band off, as it sits between decisions
+xcomparator vdd 0 cmp_inp cmp_inn 0 0 0 dac_ref cmp_q comparator
 Vinp cmp_inp 0 dc 1.1 ac 1
 Vinn cmp_inn 0 1.1
 

@@ -10,7 +10,7 @@
 
 * ANALOG BLOCKS
 xdac vdd vss code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf half_buf tia_out dac_ref dac
-xcomparator vdd vss out vref strobe_buf decision comparator
+xcomparator vdd vss out vref strobe_buf band_up_buf band_down_buf dac_ref decision comparator
 
 * LOGIC BUFFERS
 xbuf5 code5 vss vss vdd vdd code5_buf sky130_fd_sc_hd__buf_2

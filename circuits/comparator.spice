@@ -1,18 +1,52 @@
 * STRONGARM COMPARATOR
 
-.subckt comparator vdd vss inp inn clk q
+* DEAD BAND
+* Switched currents from the DAC's reference line move the out-side filter node, so the comparator
+* decides against vref + delta while up is high and vref - delta while down is high. delta is the
+* current times the two filter resistors, and the DAC step is a cell current times G RL, so the ratio
+* of the two holds over iref and the resistor corner. The current leaves through out, never through vref.
+.subckt dead_band vdd vss node up down ref
+xiu vdd vss up up_n comparator_inverter
+xid vdd vss down down_n comparator_inverter
+
+* RAISE
+XSS source ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 ps=3.78 ; DAC cell length, 0.5 of a unit, 0.66 uA at tt
+XSON node down_n source vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; switch in triode, as in the DAC
+XSOFF vss down source vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; matches XSON
+
+* LOWER
+XMC mirror ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; 0.6 uA at tt, so that both sides of the band read alike in the tracking bench
+XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=4 ad=0.41 as=0.41 pd=3.42 ps=3.42 ; gm/ID 15 at L 4 and 0.6 uA
+XKS sink mirror vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=4 ad=0.41 as=0.41 pd=3.42 ps=3.42 ; matches XMD
+XKON node up sink vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; lvt, so it still passes the sink at 1.62 V
+XKOFF vdd up_n sink vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; matches XKON
+.ends dead_band
+
+.subckt comparator_inverter vdd vss a y
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum logic device
+XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; minimum logic device
+.ends comparator_inverter
+
+.subckt comparator vdd vss inp inn clk up down ref q
 
 * KICKBACK FILTER
-* Both inputs see the same local RC, so the common-mode charge that the pair takes at each clock edge stays
-* common-mode. Without it the charge divides by the unequal source impedances of out and vref, and the
-* decision at 1 mV follows the kick instead of the input.
-XRP inp ip vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 5.04 kOhm, 11 ns with CP
-XRN inn in vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; matches XRP
-XCP ip vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF holds the kick near 40 mV
-XCN in vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; matches XCP
+* Both inputs see the same local RC ladder, so the common-mode charge that the pair takes at each clock
+* edge stays common-mode. Without it the charge divides by the unequal source impedances of out and
+* vref, and the decision at 1 mV follows the kick instead of the input. The second section makes the
+* current that a kick draws from out rise over several nanoseconds, which the post-amplifier's loop
+* follows, and XRP1 keeps the load on out that the stability and pulse benches were run with.
+XRP1 inp np vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 5.04 kOhm, as seen from out at the loop's crossover
+XRN1 inn nn vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; matches XRP1
+XCP1 np vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, 20 ns of settling for the whole ladder
+XCN1 nn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; matches XCP1
+XRP2 np ip vss sky130_fd_pr__res_high_po_0p35 l=1.544 ; 2.5 kOhm, 5 ns with XCP2
+XRN2 nn in vss sky130_fd_pr__res_high_po_0p35 l=1.544 ; matches XRP2
+XCP2 ip vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF holds the kick near 40 mV
+XCN2 in vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; matches XCP2
+xband vdd vss ip up down ref dead_band
 
 * INPUT PAIR AND TAIL
-XTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; limits the tail so the pair integrates at gm/ID near 10
+XTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 35 uA at tt, slow enough that the kick rises over about 5 ns
 XINP xa ip tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 um2, gm/ID 10 at L 2, 0.75 mV sigma
 XINN xb in tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XINP
 
@@ -23,10 +57,12 @@ XPA outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XPB outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XPA
 
 * RESET
-XRA outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; resets outa well inside 100 ns
-XRB outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches XRA
-XRXA xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears xa so no decision is remembered
-XRXB xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches XRXA
+* The pair releases its channel charge into the filter when the reset lifts xa and xb. Long reset devices
+* spread that over tens of nanoseconds, and still reset outa and outb within 55 ns at ss_cold_low.
+XRA outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 4 uA at tt, 2 uA at ss_cold
+XRB outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches XRA
+XRXA xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; clears xa so no decision is remembered
+XRXB xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; matches XRXA
 
 * OUTPUT INVERTERS
 * The latch outputs fall together before they part, and a set-reset latch loaded directly on them held its

@@ -72,7 +72,7 @@ def test_pulse_post_measures_the_first_of_two_pulses(tmp_path):
     assert figures["overshoot_pct"] == pytest.approx(analytic_overshoot_pct(0.5), rel=0.01)
 
 
-SCRIPTS = ["pulse_post.py", "channel_post.py", "linearity_post.py"]
+SCRIPTS = ["pulse_post.py", "channel_post.py", "linearity_post.py", "tracking_post.py"]
 
 
 @pytest.mark.parametrize("script", SCRIPTS)

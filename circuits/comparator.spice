@@ -3,21 +3,21 @@
 * DEAD BAND
 * Switched currents from the DAC's reference line move the out-side filter node, so the comparator
 * decides against vref + delta while up is high and vref - delta while down is high. delta is the
-* current times the two filter resistors, and the DAC step is a cell current times G RL, so the ratio
+* current times the filter resistor, and the DAC step is a cell current times G RL, so the ratio
 * of the two holds over iref and the resistor corner. The current leaves through out, never through vref.
 .subckt dead_band vdd vss node up down ref
 xiu vdd vss up up_n comparator_inverter
 xid vdd vss down down_n comparator_inverter
 
 * RAISE
-XSS source ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=4 ad=0.46 as=0.46 pd=3.78 ps=3.78 ; DAC cell length, 0.5 of a unit, 0.66 uA at tt
+XSS source ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; DAC cell length, 0.65 of a unit, 0.84 uA at tt
 XSON node down_n source vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; switch in triode, as in the DAC
 XSOFF vss down source vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; matches XSON
 
 * LOWER
-XMC mirror ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.41 as=0.41 pd=3.38 ps=3.38 ; 0.6 uA at tt, so that both sides of the band read alike in the tracking bench
-XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=4 ad=0.41 as=0.41 pd=3.42 ps=3.42 ; gm/ID 15 at L 4 and 0.6 uA
-XKS sink mirror vss vss sky130_fd_pr__nfet_01v8 w=1.42 l=4 ad=0.41 as=0.41 pd=3.42 ps=3.42 ; matches XMD
+XMC mirror ref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=4 ad=0.51 as=0.51 pd=4.08 ps=4.08 ; 0.74 uA at tt, so that both sides of the band read alike in the tracking bench
+XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=4 ad=0.51 as=0.51 pd=4.08 ps=4.08 ; gm/ID 15 at L 4 and 0.74 uA
+XKS sink mirror vss vss sky130_fd_pr__nfet_01v8 w=1.75 l=4 ad=0.51 as=0.51 pd=4.08 ps=4.08 ; matches XMD
 XKON node up sink vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; lvt, so it still passes the sink at 1.62 V
 XKOFF vdd up_n sink vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 ad=0.14 as=0.14 pd=1.58 ps=1.58 ; matches XKON
 .ends dead_band
@@ -30,23 +30,19 @@ XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14 as=0.14 pd=1.58 ps=1
 .subckt comparator vdd vss inp inn clk up down ref q
 
 * KICKBACK FILTER
-* Both inputs see the same local RC ladder, so the common-mode charge that the pair takes at each clock
-* edge stays common-mode. Without it the charge divides by the unequal source impedances of out and
-* vref, and the decision at 1 mV follows the kick instead of the input. The second section makes the
-* current that a kick draws from out rise over several nanoseconds, which the post-amplifier's loop
-* follows, and XRP1 keeps the load on out that the stability and pulse benches were run with.
-XRP1 inp np vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; 5.04 kOhm, as seen from out at the loop's crossover
-XRN1 inn nn vss sky130_fd_pr__res_high_po_0p35 l=4.1 ; matches XRP1
-XCP1 np vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; 1 pF, 20 ns of settling for the whole ladder
-XCN1 nn vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 ; matches XCP1
-XRP2 np ip vss sky130_fd_pr__res_high_po_0p35 l=1.544 ; 2.5 kOhm, 5 ns with XCP2
-XRN2 nn in vss sky130_fd_pr__res_high_po_0p35 l=1.544 ; matches XRP2
-XCP2 ip vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF holds the kick near 40 mV
-XCN2 in vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; matches XCP2
+* Both inputs see the same local RC, so the common-mode charge that the pair takes at each clock edge
+* stays common-mode. Without it the charge divides by the unequal source impedances of out and vref,
+* and the decision at 1 mV follows the kick instead of the input. A longer RC or a second section
+* lowers the kick at out further, but leaves more of the reset kick on the vref side at the next
+* decision, where it acts as an offset that follows the previous decision.
+XRP inp ip vss sky130_fd_pr__res_high_po_0p35 l=5.102 ; 6.04 kOhm, 12 ns with XCP
+XRN inn in vss sky130_fd_pr__res_high_po_0p35 l=5.102 ; matches XRP
+XCP ip vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF holds the kick near 40 mV
+XCN in vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; matches XCP
 xband vdd vss ip up down ref dead_band
 
 * INPUT PAIR AND TAIL
-XTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 35 uA at tt, slow enough that the kick rises over about 5 ns
+XTAIL tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 35 uA at tt, a quarter of a W 1 L 1 tail, so the kick at out rises slower
 XINP xa ip tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 um2, gm/ID 10 at L 2, 0.75 mV sigma
 XINN xb in tail vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches XINP
 

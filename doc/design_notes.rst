@@ -138,3 +138,28 @@ A planted fault after a port change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The channel's subcircuit line gained band_up and band_down for the dead band. The feedback tap fault's patch carries that line as context, so it stopped applying. `bash .ci/run` on a clean clone of commit fb57beb ended with towpath's faults at 2 of 3, although its spec check passed 23 of 23 items. The patch was regenerated with the same first lines in commit f49d54b. The ac bench on the patched copy then read 77.08 dBohm at tt, against 78 (`signoff sim`). Any patch whose context holds a port line must be regenerated whenever that line changes.
+
+Dead band and tracking bench
+----------------------------
+
+The runs below were ``signoff sim`` runs of the channel on the extracted core. "Exploration" means scratch copies of the working tree after commit bbdd536 with one change each to the comparator, run on a short copy of the channel bench (the search alone) or on one that also raised track after done.
+
+A reset kick hidden by the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The search changes the code on every falling strobe edge, so the channel bench shows only the dip at the rising edge (2.8 to 3.9 mV at out, worst at ff_cold_low). With track raised and the level still, the falling edge gave +7.8 mV at ff_cold_low (exploration): the reset lifts xa and xb within a nanosecond, the pair's source follows, and the channel charge that the pair took at evaluation returns through the filter at once. The reset devices are now W 0.42 L 2, which spread that charge over tens of nanoseconds and still reset outa and outb within 54 ns at ss_cold_low, and the tail is W 0.5 L 2. A tail of W 0.42 L 4 lowered the rising kick further but took 40 ns to resolve 1 mV at ss_cold_low and left 0.1 uV unresolved after 99 ns, so it was not kept.
+
+Kickback filters that moved other rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two filters that met the kick row failed elsewhere. A ladder of 2.08 kOhm with 4 pF and 2.5 kOhm with 2 pF loaded out harder above 10 MHz and the pulse bench's rise at ss_cold_low went from 9.71 to 13.85 ns (exploration). A ladder of 5.04 kOhm with 1 pF and 2.5 kOhm with 2 pF kept the rise within 0.22 ns, but at the next decision it still held about 3.5 mV of the reset kick on the vref side, whose source has the bench's 1 kOhm in series, against under 0.5 mV on the out side. At ff_hot_high with 5 uA the search then decided "below" with out 2.4 mV above vref, ended at code 12.5 instead of 11.5, and baseline_error read 11.85 mV against 4.86 mV (channel bench, commit 02f304d). The filter is now one section of 6.04 kOhm and 2 pF, which leaves about 0.7 mV at that decision and gives every code of bbdd536 at the five corners and both dark currents (channel bench, commit 59063dc). Longer single sections lower the kick and raise that error: 7.5 kOhm gave 1.5 mV at out and 1.55 mV at the decision (exploration).
+
+Band offsets read against out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tracking bench first read delta as the comparator's out-side input minus out, which gave 0.4 and 8.7 mV for the two sides at tt, because the inputs still carry the common-mode recovery of the reset kick ahead of each strobe. It now reads the shift of the input difference against out minus vref, in which that drops out. The two sides still differed by about 1 mV (raised side smaller), so the source cell is wider than the sink's mirror (W 2 against 1.75).
+
+Tracking time and the wander window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 8.5 us after each step, ff_cold_low took 7.25 and 7.95 us to settle (nine and eight levels, with dark counts on four strobes), and the last changes fell inside the 2 us wander window (tracking bench, working tree after commit 02f304d). Each phase is now 10.5 us, which costs about 30 s of CPU time a corner.

@@ -3,25 +3,25 @@ towpath-sipm receive channel
 
 The channel converts the current of a 30 pF SiPM into a voltage at ``out`` with a transimpedance of about 80 dBohm and a rise time under 12 ns, and trims its own output baseline onto ``vref`` at every power-up. It runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 125 C on SKY130.
 
-The core (TIA, post-amplifier and bias) is drawn and every figure marked extracted below simulates Magic's extraction of it with capacitance. The DAC, the comparator and the logic buffers are schematic with estimated wire loads, and the search logic runs in d_cosim. A Verilog-A model of the channel, fitted at each corner from the extracted core and the dac, is given for system simulation. Each figure names its run and its source (schematic, extracted or model). "CI" is the CI run named in the README's results section (commit 049739b, whose analog figures equal those of the earlier runs at commits 7f9f03e and fb57beb).
+The core (TIA, post-amplifier and bias) is drawn and every figure marked extracted below simulates Magic's extraction of it with capacitance. The DAC, the comparator and the logic buffers are schematic with estimated wire loads, and the search logic runs in d_cosim. A Verilog-A model of the channel, fitted at each corner from the extracted core and the dac, is given for system simulation. Each figure names its run and its source (schematic, extracted or model). "CI" is the CI run named in the README's results section (commit 5dd39c1).
 
 Ports
 -----
 
-=========== ========= ================= ==============================================
-Port        Direction Level             Function
-=========== ========= ================= ==============================================
-vdd, vss    supply    1.62 to 1.98 V    one supply for the analog blocks and the logic
-in          input     about 0.53 V      SiPM anode, the signal current flows into the pin
-out         output    vref after trim   drives the comparator and up to 1 pF
-iref        input     20 uA, about 0.9 V reference current, flowing into the pin
-vref        input     1.1 V             baseline reference for the comparator
-clk         input     10 MHz            clock of the search logic
-rst_n       input     logic             asynchronous reset, code 100000, half and done low
-en          input     logic             a rising edge requests a calibration
-track       input     logic             level, lets the logic follow the baseline after done (not usable yet)
-done        output    logic             high once the code is final
-=========== ========= ================= ==============================================
+=========== ========= =================== ======================================================================
+Port        Direction Level               Function
+=========== ========= =================== ======================================================================
+vdd, vss    supply    1.62 to 1.98 V      one supply for the analog blocks and the logic
+in          input     about 0.53 V        SiPM anode, the signal current flows into the pin
+out         output    vref after trim     drives the comparator and up to 1 pF
+iref        input     20 uA, about 0.9 V  reference current, flowing into the pin
+vref        input     1.1 V               baseline reference for the comparator
+clk         input     10 MHz              clock of the search logic
+rst_n       input     logic               asynchronous reset, code 100000, half and done low
+en          input     logic               a rising edge requests a calibration
+track       input     logic               level, lets the logic follow the baseline after done; raised only in the quiet part of each shot period
+done        output    logic               high once the code is final
+=========== ========= =================== ======================================================================
 
 The levels of ``in`` and ``iref`` are those at tt in CI.
 
@@ -30,7 +30,7 @@ Operation
 
 The regulated common-gate stage holds ``in`` near 0.53 V at tt (CI) and passes the SiPM current into RL (8 kOhm) at ``tia_out``. M1 carries the 133 uA sink current less the input current, and the booster M2 (390 uA) with R2 and C2 places the input pole pair near 58 MHz with a damping of 0.60 at tt (CI). The post-amplifier is a two-stage amplifier in non-inverting feedback with a gain of 36/25 from one unit resistor, so the follower's gate-source voltage and the pair's gm leave both the gain and the output level, and the trimmed ``tia_out`` sits at vref/1.44 = 0.76 V.
 
-The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.285 uA into ``tia_out``, 13.41 mV a step at ``out`` near the calibrated code at tt, and the half cell adds 0.684 uA (0.53 of a step) after the search to centre the residual error (model bench at tt, ``bash .ci/run`` on a clean clone of commit fb57beb). The range from code 0 to 63 reads less than 63 steps at ``out`` (681 mV at tt), because the low codes take ``out`` below the post-amplifier's input range.
+The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.285 uA into ``tia_out``, 13.41 mV a step at ``out`` near the calibrated code at tt, and the half cell adds 0.684 uA (0.53 of a step) after the search to centre the residual error (model bench at tt, CI). The range from code 0 to 63 reads less than 63 steps at ``out`` (681 mV at tt), because the low codes take ``out`` below the post-amplifier's input range.
 
 Calibration
 -----------
@@ -48,12 +48,48 @@ Baseline tracking
 
 The logic can follow the baseline after the search. While ``done`` and the synchronised ``track`` are high, it strobes the comparator every second cycle, against ``vref`` raised by a dead band on one strobe and lowered by it on the next (the logic's ``band_up`` and ``band_down``). Inside the band the decisions alternate, so the code holds still. Four equal decisions in a row move the code and the half cell together, as one 7-bit level, one step toward ``vref``. The level saturates at both ends. Dropping ``track`` freezes the level and clears the vote, and a rising ``en`` starts a full search from 100000 at any time. The system is meant to raise ``track`` only in the quiet part of each shot period, after the last range gate, so that no return lands on a strobe, and the vote rejects a dark count.
 
-Only the logic is built. The logic bench checks it around the model in ten cases with a behavioural dead band of 0.3 step (both ends, a dark count on a strobe, track raised during a search and dropped mid-vote, en and rst_n while tracking, a current step while tracking, no strobe while track is low), and on the model it stays within 8.4 mV of vref while the dark current ramps from 0 to 10 uA and back (``make records`` on commit 983ffbf, doc/records.rst). The switched current that moves the comparator's reference is not, so ``band_up`` and ``band_down`` reach buffers that drive nothing, the vote would not settle, and ``track`` must be held low. Tracking has no bench yet (signoff/pending).
+The dead band is built into the comparator. Two currents mirrored from the DAC's reference line are steered like DAC cells into the out-side node of the comparator's input filter (6.04 kOhm and 2 pF): a source raises it while ``band_down`` is high, so ``out`` is judged against ``vref`` lowered by delta, and a sink mirrored 1:1 lowers it while ``band_up`` is high. During the search neither reaches the filter. The current leaves through ``out``, whose impedance is low, and never through ``vref``, so four slices can later share one ``vref`` line. delta is the band current times the filter resistor, and the level's step is the half cell's current times the transimpedance into ``tia_out``. The two currents come from one line at one length, and the two resistors are both res_high_po, so delta follows the step over iref, temperature and the resistor corner, at 0.64 to 0.72 of the largest step on the smaller side.
+
+The tracking bench runs the whole channel with the extracted core and the logic in d_cosim: power-up and the search with no dark current, ``track`` raised at 3.4 us, the dark current stepped from 0 to 5 uA at 3.6 us and back to 0 at 14.1 us, and twelve single-cell dark counts of 150 fC in the window, six of them on strobes (benches/tracking_counts.py writes them from a fixed seed). The baseline is read as the mean of ``out`` ahead of each strobe, clear of the counts and steps. Figures from CI:
+
+=========== ============== ================ ============ ================ ================
+Corner      Level, 0/5/0   Settling (us)    delta (mV)   Largest step     Strobe kick
+            uA                              up / down    (mV)             (mV)
+=========== ============== ================ ============ ================ ================
+tt          63, 55, 62     6.4 / 6.7        5.3 / 4.7    7.1              1.36
+ss_hot_low  83, 76, 83     5.6 / 6.7        4.8 / 4.2    6.3              1.35
+ss_cold_low 99, 91, 98     6.4 / 6.7        4.3 / 3.8    5.4              1.42
+ff_cold_low 89, 82, 90     5.6 / 7.5        4.4 / 4.3    5.9              1.79
+ff_hot_high 31, 24, 31     5.6 / 6.7        6.5 / 5.6    8.7              1.83
+=========== ============== ================ ============ ================ ================
+
+Settling is the time from each step to the level's last change after it. After settling the baseline stays within 3.8 mV of ``vref``, the level does not change in the last 2 us at either dark current, and the net current through ``vref`` averages under 0.4 nA. The levels are given as 7-bit values ({code, half}). Transient runs are noiseless, and each level sits about 1 mV or more inside the band at worst, against 1.34 mV rms of output noise, so a wander driven by noise has not been simulated. The logic bench also checks the tracking around the model in ten cases with a behavioural dead band of 0.3 step (both ends, a dark count on a strobe, track raised during a search and dropped mid-vote, en and rst_n while tracking, a current step while tracking, no strobe while track is low), and on the model it stays within 8.4 mV of vref while the dark current ramps from 0 to 10 uA and back (``make records`` on commit 983ffbf, doc/records.rst).
+
+Overload
+--------
+
+A return above I1 (133 uA at tt) cuts M1 off, and the excess charges ``in``. The booster then drives ``gate`` toward ground, and a PMOS clamp from ``in`` to ground, gated by ``gate``, sinks the excess once ``gate`` has fallen about 0.6 V below ``in``. With 50 uA held at the input its gate sits 0.57 to 0.71 V above its source, and it leaks at most 0.43 nA (ff_hot_high). The return buffer's sink takes its gate from a diode of its own, because its gate charge kicked nbias when the buffer collapsed, and nbias then carried a tail of 27 to 36 mV for about 200 ns.
+
+The overload bench drives 200 uA and 1 mA returns of 10 ns with 2 ns edges into the trimmed channel on the extracted core, each followed by 2 uA probes 150 and 550 ns later. Figures from CI (recovery within 10 mV of the baseline after the return's trailing edge, and the largest departure from 50 ns to 1 us after it, probes left out):
+
+=========== ============================ =============================
+Corner      Recovery, 200 uA / 1 mA (ns) Departure, 200 uA / 1 mA (mV)
+=========== ============================ =============================
+tt          60.0 / 88.6                  13.6 / 149.0
+ss_hot_low  58.0 / 111.0                 10.8 / 126.5
+ss_cold_low 62.0 / 133.0                 12.5 / 199.9
+ff_cold_low 52.3 / 66.6                  10.4 / 69.8
+ff_hot_high 59.7 / 85.4                  19.9 / 226.6
+=========== ============================ =============================
+
+Without the clamp a 1 mA return held ``out`` away from its baseline for 478 to 680 ns and left it about 30 mV high near 800 ns. With it ``out`` is back within 10 mV after 67 to 133 ns, and the 2 uA probes are seen after either return, but the specification's own 50 ns and 10 mV are not met (signoff/pending). After the return ``gate`` and the return buffer must climb back from near ground, M1 refills ``in`` from ``tia_out`` with its drain in triode, and ``out`` dips by up to 227 mV within about 60 ns of the return, so a low threshold sees a false echo in that window. Ideal probes show that the path must act within about 15 mV of the rest level of ``in``, before M1 cuts off, while a 50 uA pulse moves ``in`` by 6 mV (design notes, overload recovery). The clamp's gate also adds about 0.3 pF from ``gate`` to ``in``, which slowed the rise at ss_hot_low from 11.07 to 11.71 ns.
+
+.. image:: img/overload_response.png
 
 Characteristics
 ---------------
 
-The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot_low (1.62 V, 125 C, resistors and capacitors low), ss_cold_low (1.62 V, -40 C, low), ff_cold_low (1.98 V, -40 C, low) and ff_hot_high (1.98 V, 125 C, high). The source column says what was simulated. "Channel, extracted core" is the whole channel on transistors with the core extracted and the search logic in d_cosim (CI). Where a figure is given two or three times, they are the extracted core (CI), the schematic core (``signoff sim ... --schematic`` on commit 8aed547, the same circuits) and the model (the model bench in CI), in that order. An empty cell is a corner where the specification does not state the row.
+The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot_low (1.62 V, 125 C, resistors and capacitors low), ss_cold_low (1.62 V, -40 C, low), ff_cold_low (1.98 V, -40 C, low) and ff_hot_high (1.98 V, 125 C, high). The source column says what was simulated. "Channel, extracted core" is the whole channel on transistors with the core extracted and the search logic in d_cosim (CI). Where a figure is given twice, they are the extracted core and the model (the model bench), both from CI. The schematic figures of earlier runs are not repeated, because the comparator and the TIA have changed since. The tracking and overload rows are the project's own (signoff/towpath.toml), and the overload recovery and departure rows are not met (see Overload). An empty cell is a corner where the specification does not state the row.
 
 .. list-table::
    :header-rows: 1
@@ -73,103 +109,103 @@ The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot
      - 79.11
      - 78.45
      - 78.89
-     - 82.18
+     - 82.19
    * - transimpedance at 1 MHz (dBohm)
-     - extracted / schematic / model
+     - extracted / model
      - at least 78 dBohm
-     - 80.26 / 80.27 / 80.37
-     - 79.04 / 79.06 / 79.18
-     - 78.22 / 78.26 / 78.29
-     - 78.8 / 78.8 / 78.9
-     - 82.11 / 82.13 / 82.21
+     - 80.27 / 80.37
+     - 79.06 / 79.18
+     - 78.23 / 78.29
+     - 78.81 / 78.9
+     - 82.11 / 82.21
    * - baseline error after trim (mV)
      - channel, extracted core
      - at most 20 mV
-     - 5.705
-     - 2.08
-     - 4.765
-     - 5.316
-     - 4.86
+     - 5.735
+     - 1.953
+     - 4.816
+     - 5.312
+     - 4.89
    * - baseline error, 16 samples (mV)
      - channel, extracted core
      - at most 20 mV
-     - 7.325
+     - 7.668
      -
-     - 9.424
+     - 6.369
      -
-     - 10.21
+     - 9.818
    * - calibration after en (ns)
      - channel, extracted core
      - at most 3000 ns
      - 2453
+     - 2450
      - 2453
-     - 2453
-     - 2453
-     - 2453
+     - 2451
+     - 2454
    * - 10-90 % rise, 20 uA (ns)
-     - extracted / schematic
+     - extracted core
      - at most 12 ns
-     - 8.593 / 7.938
-     - 11.07 / 10.42
-     - 9.711 / 8.746
-     - 7.047 / 6.496
-     - 9.072 / 8.379
+     - 8.697
+     - 11.71
+     - 10.12
+     - 7.012
+     - 9.016
    * - overshoot, 20 uA (%)
-     - extracted / schematic
+     - extracted core
      - at most 20 %
-     - 8.558 / 7.801
-     - 1.621 / 0.9212
-     - 3.322 / 2.755
-     - 6.615 / 5.832
-     - 10.88 / 10.63
+     - 6.777
+     - 0.02121
+     - 0.5418
+     - 6.033
+     - 10.51
    * - output noise, 1 kHz to 500 MHz (mV rms)
-     - extracted / schematic / model
+     - extracted / model
      - at most 1.5 mV rms
-     - 0.9825 / 1.03 / 0.946
-     - 0.9018 / 0.9469 / 0.8738
-     - 0.6383 / 0.7009 / 0.5881
-     - 0.8991 / 0.9601 / 0.8556
-     - 1.332 / 1.429 / 1.327
+     - 0.9906 / 0.9545
+     - 0.922 / 0.8948
+     - 0.6543 / 0.6053
+     - 0.9047 / 0.8615
+     - 1.343 / 1.338
    * - supply current (mA)
      - channel, extracted core
      - at most 1.2 mA
-     - 1.146
+     - 1.153
      -
      -
      -
      -
-   * - damping of the input pole pair
-     - extracted / schematic
-     - 0.45 to 1
-     - 0.6043 / 0.6015
-     - 0.7769 / 0.7744
-     - 0.7347 / 0.7218
-     - 0.6128 / 0.6085
-     - 0.559 / 0.5601
-   * - post-amplifier phase margin (deg)
-     - extracted / schematic
-     - at least 45 deg
-     - 59.55 / 61.99
-     - 61.31 / 63.72
-     - 61.22 / 63.47
-     - 57.79 / 59.82
-     - 60.11 / 62.21
-   * - start-up after the supply ramp (ns)
-     - channel, extracted core
-     - at most 1000 ns
-     - 643.3
-     - 624.1
-     - 529
-     - 457.6
-     - 789.8
    * - model against transistors, transimpedance at 1 MHz (dB)
      - model against the channel
      - at most 1 dB
-     - 0.1038
-     - 0.1355
-     - 0.06479
-     - 0.1057
-     - 0.0999
+     - 0.09348
+     - 0.1174
+     - 0.05258
+     - 0.09604
+     - 0.09271
+   * - damping of the input pole pair
+     - extracted core
+     - 0.45 to 1
+     - 0.6107
+     - 0.7948
+     - 0.7503
+     - 0.603
+     - 0.5518
+   * - post-amplifier phase margin (deg)
+     - extracted core
+     - at least 45 deg
+     - 59.17
+     - 61.28
+     - 60.88
+     - 57.48
+     - 59.79
+   * - start-up after the supply ramp (ns)
+     - channel, extracted core
+     - at most 1000 ns
+     - 620.3
+     - 604
+     - 396.4
+     - 449
+     - 758.7
    * - dac's departure from the model's line (LSB)
      - model fit, schematic dac
      - at most 0.1 LSB
@@ -178,24 +214,88 @@ The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot
      - 1.883e-05
      - 3.224e-05
      - 2.292e-05
+   * - overload, recovery within 10 mV (ns)
+     - extracted core
+     - at most 50 ns
+     - 88.59
+     - 111
+     - 133
+     - 66.64
+     - 85.37
+   * - overload, later departure (mV)
+     - extracted core
+     - at most 10 mV
+     - 149
+     - 126.5
+     - 199.9
+     - 69.76
+     - 226.6
+   * - overload clamp leakage at 50 uA (uA)
+     - schematic core blocks
+     - at most 0.1 uA
+     - 7.426e-10
+     - 1.967e-06
+     - 2.613e-17
+     - 2.547e-13
+     - 0.000432
+   * - tracking, step to last level change (us)
+     - channel with track, extracted core
+     - at most 20 us
+     - 6.748
+     - 6.747
+     - 6.746
+     - 7.546
+     - 6.746
+   * - tracking, baseline error after settling (mV)
+     - channel with track, extracted core
+     - at most 20 mV
+     - 3.786
+     - 3.098
+     - 3.358
+     - 0.9815
+     - 3.148
+   * - tracking, level changes at constant dark current
+     - channel with track, extracted core
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - tracking, kick at out from a strobe (mV)
+     - channel with track, extracted core
+     - at most 2 mV
+     - 1.355
+     - 1.354
+     - 1.417
+     - 1.792
+     - 1.828
+   * - tracking, net current through vref (uA)
+     - channel with track, extracted core
+     - at most 0.1 uA
+     - 9.361e-05
+     - 0.0002381
+     - 0.0001266
+     - 0.0003774
+     - 6.909e-05
 
-Transient runs are noiseless, so the noise at the decision is estimated. At ff_hot_high, the corner of the largest step (16.6 mV near the calibrated code, model bench in CI), the residual after the half cell lies between -7.7 and 9.0 mV, three times the 1.33 mV output noise is 4.0 mV, and the mismatch run's worst error there (which holds quantisation, comparator offset and DAC steps together) is 10.2 mV. The plain sum of the last two stays under the 20 mV limit.
+Transient runs are noiseless, so the noise at the decision is estimated. At ff_hot_high, the corner of the largest step (16.6 mV near the calibrated code, model bench in CI), the residual after the half cell lies between -7.7 and 9.0 mV, three times the 1.34 mV output noise is 4.0 mV, and the mismatch run's worst error there (which holds quantisation, comparator offset and DAC steps together) is 9.8 mV. The plain sum of the last two stays under the 20 mV limit.
 
 The rise row holds a 20 uA pulse. A small pulse is slower: 1 uA rises in 9.9 ns at tt and 17.4 ns at ss_cold_low on the extracted core (a copy of the pulse bench, ``signoff sim`` on commit 4aea996), because the post-amplifier's loop gain is only 8 to 11 and its gain sags between 1 and 20 MHz. This is open for the next cut (design review, finding 27).
 
 Supply rejection
 ----------------
 
-The ac bench also drives ``vdd`` with a small signal at the calibrated code, with ``iref`` and ``vref`` held by the bench, and prints the gain from ``vdd`` to ``out``. The specification sets no limit yet, so the three rows are printed and gate nothing. The figures are the extracted core's, from ``bash .ci/run`` on a clean clone of commit fb57beb with an empty HOME.
+The ac bench also drives ``vdd`` with a small signal at the calibrated code, with ``iref`` and ``vref`` held by the bench, and prints the gain from ``vdd`` to ``out``. The specification sets no limit yet, so the three rows are printed and gate nothing. The figures are the extracted core's, from CI.
 
 =========== ============ ============= ==============
 Corner      1 MHz (dB)   10 MHz (dB)   100 MHz (dB)
 =========== ============ ============= ==============
-tt          -20.0        -6.8          -4.4
-ss_hot_low  -19.2        -7.4          -7.2
-ss_cold_low -19.2        -6.2          -3.6
-ff_cold_low -20.6        -8.7          -0.6
-ff_hot_high -20.2        -5.7          -7.3
+tt          -19.8        -6.3          -4.3
+ss_hot_low  -19.0        -6.9          -7.2
+ss_cold_low -18.9        -5.6          -3.5
+ff_cold_low -20.4        -8.1          -0.3
+ff_hot_high -19.9        -5.3          -7.1
 =========== ============ ============= ==============
 
 A ripple on the supply reaches ``out`` at a tenth of its size at 1 MHz and at about half of it or more above 10 MHz, so the supply must be quiet within the shot period. The path has not been traced yet.
@@ -243,51 +343,51 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
      -
    * - ff_hot_high
      - 0 uA
-     - 272.0
-     - 12.6
+     - 271.9
+     - 15.5
      - 870
      - 16.65
      - 15.5
      - 14.5 to 17.5
-     - 0.79
-     - 18.3
-     - 57.4
+     - 0.93
+     - 15.6
+     - 49.0
    * - ff_hot_high
      - 5 uA
-     - 335.9
-     - 12.8
+     - 335.8
+     - 15.9
      - 870
      - 16.65
      - 11.5
-     - 11.5 to 13.5
-     - 0.77
-     - 15.0
-     - 64.6
+     - 10.5 to 13.5
+     - 0.96
+     - 11.0
+     - 51.7
    * - ss_cold_low
      - 0 uA
      - -138.3
-     - 4.7
+     - 6.3
      - 309
      - 10.52
      - 49.5
-     - 48.5 to 51.5
-     - 0.96
-     - 50.7
-     - 12.0
+     - 47.5 to 51.5
+     - 1.11
+     - 42.8
+     - 10.4
    * - ss_cold_low
      - 5 uA
-     - -118.9
-     - 6.1
+     - -118.8
+     - 8.0
      - 309
      - 10.52
      - 45.5
-     - 43.5 to 48.5
-     - 1.21
-     - 36.0
-     - 12.0
+     - 43.5 to 47.5
+     - 1.35
+     - 32.2
+     - 11.5
    * - ss_hot_low
      - 0 uA
-     - -110.9
+     - -110.8
      - no mismatch run
      - 539
      - 11.88
@@ -298,7 +398,7 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
      -
    * - ss_hot_low
      - 5 uA
-     - -67.1
+     - -66.9
      - no mismatch run
      - 539
      - 11.88
@@ -310,30 +410,30 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
    * - tt
      - 0 uA
      - 12.0
-     - 10.9
+     - 13.4
      - 681
      - 13.41
      - 31.5
      - 29.5 to 33.5
-     - 0.95
-     - 31.2
-     - 31.2
+     - 1.08
+     - 27.4
+     - 27.4
    * - tt
      - 5 uA
      - 64.2
-     - 11.1
+     - 13.8
      - 681
      - 13.41
      - 27.5
-     - 26.5 to 29.5
-     - 0.83
-     - 31.9
-     - 40.3
+     - 25.5 to 29.5
+     - 1.11
+     - 23.0
+     - 30.2
 
 Linearity
 ---------
 
-At tt the output stays within 0.52 % of linear up to 50 uA (CI, schematic core blocks, as the specification states this row on the schematic). The linearity bench also prints every signal-path device's margin above its vdsat with 20 uA held at the input. The least margin is 67 mV at the five corners (the Ip source at ss_hot_low, ``signoff sim`` of the linearity bench at the five corners on commit 8aed547) and 67 mV at the crossings (the Ip cascode at ss, 1.62 V, 125 C, high passives; doc/crossings.rst).
+At tt the output stays within 0.54 % of linear up to 50 uA (CI, schematic core blocks, as the specification states this row on the schematic). The linearity bench also prints every signal-path device's margin above its vdsat with 20 uA held at the input. The least margin is 67 mV at the five corners (the Ip source at ss_hot_low, ``signoff sim`` of the linearity bench at the five corners on commit 8aed547) and 67 mV at the crossings (the Ip cascode at ss, 1.62 V, 125 C, high passives; doc/crossings.rst).
 
 Model
 -----
@@ -359,28 +459,28 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
      - ff_hot_high
    * - tz (kOhm)
      - 10.437
-     - 9.106
+     - 9.105
      - 8.224
      - 8.816
      - 12.893
    * - fn (MHz)
-     - 52.9
-     - 48.1
-     - 58.4
-     - 66.3
-     - 44.2
+     - 53.0
+     - 48.3
+     - 58.6
+     - 66.2
+     - 44.3
    * - zeta
-     - 0.531
-     - 0.537
-     - 0.519
-     - 0.502
-     - 0.514
+     - 0.527
+     - 0.533
+     - 0.522
+     - 0.494
+     - 0.503
    * - fp (MHz)
-     - 28.0
-     - 21.0
-     - 17.2
-     - 33.1
-     - 33.2
+     - 26.8
+     - 19.7
+     - 16.5
+     - 32.4
+     - 32.3
    * - swing (V)
      - 0.627
      - 0.423
@@ -389,8 +489,8 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
      - 0.625
    * - offset (V)
      - 0.6816
-     - 0.6048
-     - 0.5832
+     - 0.6049
+     - 0.5833
      - 0.5960
      - 0.8378
    * - step (mV)
@@ -406,35 +506,35 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
      - 6.13
      - 8.95
    * - white (nV/rtHz)
-     - 158
-     - 165
-     - 117
-     - 128
-     - 213
+     - 161
+     - 173
+     - 123
+     - 129
+     - 215
    * - flicker (V^2)
-     - 5.29e-10
-     - 4.26e-10
-     - 4.09e-10
+     - 5.27e-10
+     - 4.24e-10
+     - 4.07e-10
      - 4.78e-10
-     - 6.3e-10
+     - 6.29e-10
    * - noise, core / model (mV)
-     - 0.947 / 0.946
-     - 0.874 / 0.874
-     - 0.589 / 0.588
-     - 0.856 / 0.856
-     - 1.328 / 1.327
+     - 0.955 / 0.955
+     - 0.896 / 0.895
+     - 0.606 / 0.605
+     - 0.862 / 0.861
+     - 1.340 / 1.338
    * - tz at 1 MHz, channel / model (dBohm)
-     - 80.26 / 80.37
-     - 79.04 / 79.18
-     - 78.22 / 78.29
-     - 78.80 / 78.90
+     - 80.27 / 80.37
+     - 79.06 / 79.18
+     - 78.23 / 78.29
+     - 78.81 / 78.90
      - 82.11 / 82.21
    * - error (dB)
-     - 0.104
-     - 0.135
-     - 0.065
-     - 0.106
-     - 0.100
+     - 0.093
+     - 0.117
+     - 0.053
+     - 0.096
+     - 0.093
    * - calibrated code, channel / model
      - 31 / 31
      - 41 / 41
@@ -442,7 +542,7 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
      - 45 / 45
      - 15 / 15
 
-The model holds the transimpedance at 1 MHz within 0.14 dB of the channel at every corner, against the 1 dB allowed. It follows the core's small-signal response, so its pulse rises in 10.5 ns at tt and 19.5 ns at ss_cold_low, where the extracted core's 20 uA pulse rises in 8.6 and 9.7 ns (design review, finding 27). The fitted post-amplifier pole (17 to 33 MHz) stands for that slow part of the response, and the fit's excess delay of 1.0 to 1.9 ns is left out of the model. The output limit is the core's DC clipping, so a pulse that passes swing is limited at once, with no recovery time.
+The model holds the transimpedance at 1 MHz within 0.12 dB of the channel at every corner, against the 1 dB allowed. It follows the core's small-signal response, so its pulse rises in 10.5 ns at tt and 19.5 ns at ss_cold_low, where the extracted core's 20 uA pulse rises in 8.6 and 9.7 ns (design review, finding 27). The fitted post-amplifier pole (17 to 33 MHz) stands for that slow part of the response, and the fit's excess delay of 1.0 to 1.9 ns is left out of the model. The output limit is the core's DC clipping, so a pulse that passes swing is limited at once, with no recovery time. The model has none of the overload behaviour: the rise of ``in`` once M1 cuts off (up to 196 mV after 1 mA), the collapse of the booster and its return buffer, the saturation of ``tia_out`` and the post-amplifier, the dip after the return and its 50 to 130 ns recovery, and the clamp's leakage. It must not stand in for a strong return.
 
 ``make records`` runs the model at the five corners for the records too long for CI: the linearity from 1 to 100 uA (within 0.32 % up to 50 uA at tt, with the knee between 45 and 80 uA over the corners), the output noise spectrum from 1 kHz to 1 GHz (0.59 to 1.33 mV from 1 kHz to 500 MHz, and at most 1 uV more up to 1 GHz), and a calibration for every code (196 cases a corner, no failure, residual -4.4 to 5.6 mV). doc/records.rst keeps them, on commit 1166217.
 
@@ -472,7 +572,7 @@ The kit has no Liberty at 125 C or 1.62 V, so the flow's slow corner is ss at 10
 Layout
 ------
 
-The core is 277 x 300 um (83,100 um2), drawn by layout/core.py (``make layout``), and passes DRC in KLayout and Magic and LVS in netgen (CI, signoff/core.toml). The picture (commit 8aed547) names the three blocks.
+The core is 277 x 304.9 um (84,458 um2), drawn by layout/core.py (``make layout``), and passes DRC in KLayout and Magic and LVS in netgen (CI, signoff/core.toml). The overload clamp and the return buffer's own bias diode close the TIA's rows. The picture (commit 5dd39c1) names the three blocks.
 
 .. image:: img/core_layout.png
 

@@ -79,7 +79,7 @@ Two exploration runs broke the channel through a mirror ratio. Widening I1 alone
 Headroom at the 20 uA peak at 1.62 V and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The linearity bench now prints every signal-path device's |vds| - |vdsat| with 20 uA held at the input. The crossings gave -28 mV on the Ip cascode and 31 mV on the follower's current source at ss, 1.62 V, 125 C with high passives, and -5 mV on the Ip cascode at ff, 1.62 V, 125 C with low passives (exploration), where RL is high and tia_out and out rise furthest from a low supply. We moved vref from 1.15 to 1.1 V, which lowers the trimmed tia_out to 0.76 V, gave the Ip cascode 50 mV more of the Ip stack (pcasc line resistor 250 to 200 mV) and widened the cascode. The first try of the lower vref dropped the small-signal transimpedance at ss_cold_low to 77.98 dBohm, because the post-amplifier tail was near triode at the baseline there; widening the tail with its diode and the pair by 1.5 fixed it. The least margin is now 55 mV (the Ip cascode at ss, 1.62 V, 125 C, high passives) over the five corners and five crossings (``signoff sim`` on commit 96b45f2, ``make crossings`` table in doc/crossings.rst).
+The linearity bench now prints every signal-path device's ``|vds| - |vdsat|`` with 20 uA held at the input. The crossings gave -28 mV on the Ip cascode and 31 mV on the follower's current source at ss, 1.62 V, 125 C with high passives, and -5 mV on the Ip cascode at ff, 1.62 V, 125 C with low passives (exploration), where RL is high and tia_out and out rise furthest from a low supply. We moved vref from 1.15 to 1.1 V, which lowers the trimmed tia_out to 0.76 V, gave the Ip cascode 50 mV more of the Ip stack (pcasc line resistor 250 to 200 mV) and widened the cascode. The first try of the lower vref dropped the small-signal transimpedance at ss_cold_low to 77.98 dBohm, because the post-amplifier tail was near triode at the baseline there; widening the tail with its diode and the pair by 1.5 fixed it. The least margin is now 55 mV (the Ip cascode at ss, 1.62 V, 125 C, high passives) over the five corners and five crossings (``signoff sim`` on commit 96b45f2, ``make crossings`` table in doc/crossings.rst).
 
 Start-up with larger filters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -157,7 +157,7 @@ XFP was first drawn at pweak density (4 um for 5.7 uA). Its drain sits about 0.3
 Recovery after the return
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clamp XOC (pfet_01v8_lvt, W 100, L 0.35) sinks the excess once gate falls about 0.6 V below in, which it does only when M1 has cut off. Recovery still takes 53 to 62 ns after 200 uA and 67 to 133 ns after 1 mA (worst ss_cold_low, where |Vt| of the lvt PMOS is 0.58 V and the clamp is weak), against 50 ns. The waveforms at tt show why. Gate sits near ground during the return and needs 15 to 20 ns to slew back on XIB's 390 uA, since the return buffer has collapsed and R2 no longer pulls it up. Over that time the clamp is still on and M1 is still off, so the clamp and I1 pull in 15 to 25 mV below its level. M1 then refills in from tia_out with its drain in triode, and out dips by up to 150 mV (250 mV at ss_cold_low). A wider clamp (W 200 and 300) and a clamp whose gate follows gate through a source follower, pulled down by a copy of M2, moved the 1 mA recovery only from 81 to 74 ns (exploration). Both rows stay open in signoff/pending with these figures.
+The clamp XOC (pfet_01v8_lvt, W 100, L 0.35) sinks the excess once gate falls about 0.6 V below in, which it does only when M1 has cut off. Recovery still takes 53 to 62 ns after 200 uA and 67 to 133 ns after 1 mA (worst ss_cold_low, where ``|Vt|`` of the lvt PMOS is 0.58 V and the clamp is weak), against 50 ns. The waveforms at tt show why. Gate sits near ground during the return and needs 15 to 20 ns to slew back on XIB's 390 uA, since the return buffer has collapsed and R2 no longer pulls it up. Over that time the clamp is still on and M1 is still off, so the clamp and I1 pull in 15 to 25 mV below its level. M1 then refills in from tia_out with its drain in triode, and out dips by up to 150 mV (250 mV at ss_cold_low). A wider clamp (W 200 and 300) and a clamp whose gate follows gate through a source follower, pulled down by a copy of M2, moved the 1 mA recovery only from 81 to 74 ns (exploration). Both rows stay open in signoff/pending with these figures.
 
 The clamp's gate accumulates against its n-well, which is tied to in, so gate gains about 0.3 pF to in. The rise at ss_hot_low went from 11.07 to 11.71 ns and the supply current at tt from 1.146 to 1.152 mA (``signoff sim`` ac, pulse, noise, stability and supply on commits bbdd536 and 22cb123).
 
@@ -178,7 +178,7 @@ The second round of the overload work started from the waveforms of out, tia_out
 
 After 200 uA the clamp never conducts. In rises 31 mV at tt and 32 mV at ss_cold_low, gate falls 0.25 and 0.2 V and stays above the clamp's threshold, and the return buffer collapses anyway (drive falls to 60 mV), because its shunt has only 40 uA to lend R2. M1 is off while gate is low, so tia_out sits at the Ip stack's limit (1.54 V at tt) and the post-amplifier's pair is fully switched (right drain 1.66 V, left drain down from 1.04 to 0.47 V). When the return ends, I1 takes in 10 mV below its rest before gate is back (74 ns at tt, 12 ns after the return), and M1 then refills in from tia_out, which dips 129 mV below its rest at 80 ns. The recovery is set at tt by that dip, which carries out 61 mV low at 96 ns. At ss_cold_low in dips only 5 mV, and the recovery is set by the post-amplifier itself: out peaks at 1.45 V 8 ns after tia_out has left saturation, is back at its rest 24 ns after it, and then overshoots by 12.6 mV at 110 ns while the left drain recovers on its 2 pF and 20 kOhm (about 40 ns). It stays out of the 10 mV band until 122 ns.
 
-After 1 mA gate and the return buffer collapse to ground, and in rises 144 mV at tt and 196 mV at ss_cold_low, where the clamp's |Vt| is 0.58 V. In then discharges through the weakening clamp and I1 (196 mV on 36 pF at 133 uA alone would take 53 ns), and gate stays near ground until in is back, so M1 conducts again only 25 ns (tt) and 38 ns (ss_cold_low) after the return. In is by then 28 mV (tt) and 21 mV (ss_cold_low) low, tia_out dips 194 and 131 mV, and out dips 150 and 67 mV. The recovery after 1 mA is therefore set by in's discharge, not by gate's slew.
+After 1 mA gate and the return buffer collapse to ground, and in rises 144 mV at tt and 196 mV at ss_cold_low, where the clamp's ``|Vt|`` is 0.58 V. In then discharges through the weakening clamp and I1 (196 mV on 36 pF at 133 uA alone would take 53 ns), and gate stays near ground until in is back, so M1 conducts again only 25 ns (tt) and 38 ns (ss_cold_low) after the return. In is by then 28 mV (tt) and 21 mV (ss_cold_low) low, tia_out dips 194 and 131 mV, and out dips 150 and 67 mV. The recovery after 1 mA is therefore set by in's discharge, not by gate's slew.
 
 The probes with ideal elements, placed in the scratch core only, show what a fix must reach (tt unless stated, 200 uA and 1 mA recovery):
 
@@ -226,3 +226,16 @@ Tracking time and the wander window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 8.5 us after each step, ff_cold_low took 7.25 and 7.95 us to settle (nine and eight levels, with dark counts on four strobes), and the last changes fell inside the 2 us wander window (tracking bench, working tree after commit 02f304d). Each phase is now 10.5 us, which costs about 30 s of CPU time a corner.
+
+CI run time
+-----------
+
+Clock breakpoints in the channel bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The channel bench dominated CI, 106 runs a CI, and a run at tt on the extracted core took 60.5 s of ngspice (``rusage`` of ngspice run directly on a scratch copy of the bench's run folder of commit 96eb9b8, without signoff's start-up file). Its ``tran 0.5n 4.4u`` capped every step at 0.5 ns, and the bench clock's 1 ns ramps put four breakpoints into every cycle, each followed by a string of short steps, so about 60 % of the time points in quiet stretches sat on clock edges. A 5 ns cap alone halved the analysis time. The clock is now a 10 MHz sine through the same 50 Ohm, with its phase set so that the 70 % crossing, where the logic's bridge sees the rising edge, falls where the ramp's did. A sine has no corners, so the simulator takes no breakpoints there, and a run took 25.0 s in the same scratch comparison. Through ``signoff sim`` two runs at tt took 157.7 s of CPU before and 42.8 s after, the core's extraction included. Every figure of the five corners agreed with the old bench within 0.01 mV on the baselines, 0.001 dB on the transimpedance and 4 ns on the times (``signoff sim`` of the channel bench on commit bbdd536 against the CI figures of commit 049739b). A digital clock source into the logic gave the same number of time points, but the sine keeps a real edge through a source impedance.
+
+Netlist parsed again for each trial code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DC trim search of the fixture benches set each trial code with ``alterparam`` and ``reset``, and each reset parses the whole netlist again with the kit's models. The search now alters the code pins' sources in place and keeps ``alterparam`` only for benches that reset later. The figures of the ac, stability, pulse and noise benches at tt were identical, and their CPU time fell from 21, 72, 48 and 16 s to 14, 64, 42 and 12 s (``signoff sim`` on commits bbdd536 and 9b005af).

@@ -249,13 +249,13 @@ These findings come from reading the landed channel (commit 84e297a) for what a 
      - serious
      - baseline tracking with a dead band: the logic follows the baseline after done while track is high
      - tracking bench (tracking_error, baseline_wander) at every corner, logic bench tracking cases
-     - open. The logic's tracking (track input, vote of four, 7-bit level, band_up and band_down) is in rtl/sar_search.sv on commit 4ac2931 and passes the reset test and the logic bench's ten tracking cases (0 failures, logic bench at tt on commit 719004a); on the model it holds within 8.4 mV of vref during a 0 to 10 uA ramp with no level change at constant current (make records on commit 983ffbf). The dead band circuit and the tracking bench are not built
+     - done. The dead band is built in the comparator and the tracking bench runs the channel with track at the five corners: after each dark-current step of 0 to 5 uA and back the level settles within 5.6 to 7.5 us and the baseline stays within 3.8 mV of vref, with no level change in the last 2 us at either current (CI on commit 5dd39c1). The logic bench's ten tracking cases pass, and the model record holds within 8.4 mV during a 0 to 10 uA ramp (make records on commit 983ffbf)
    * - 30
      - 1 mA for 10 ns holds out saturated for about 90 ns, then out undershoots by 190 mV and sits about +30 mV high 700 to 800 ns later, a false echo at a 10 mV threshold
      - serious
      - an overload path keyed to the booster output that sinks the excess at in and steers Ip away from tia_out, and the node carrying the late tail decoupled
      - overload bench (overload_recovery, overload_clamp_leak) at every corner
-     - open, not built
+     - open. A clamp keyed to the booster output is built and the nbias tail that carried the late departure is gone (the return buffer's sink has its own diode). A 1 mA return leaves out within 10 mV after 67 to 133 ns, against 478 to 680 ns without the clamp, but overload_recovery (at most 50 ns) and overload_departure (at most 10 mV) are missed at every corner after eight recorded attempts, with a dip of up to 227 mV while M1 refills in (CI on commit 5dd39c1; signoff/pending, design notes)
    * - 31
      - ``make sim`` on a fresh clone stops for want of build/gds/core.gds
      - serious
@@ -285,19 +285,19 @@ These findings come from reading the landed channel (commit 84e297a) for what a 
      - serious
      - a dead band of about half the largest step on each side, the reference moved up and down on alternate strobes
      - baseline_wander at every corner, logic bench cases for both references
-     - open. The logic alternates band_up and band_down and needs four equal decisions in a row, so inside the band it holds still, which the logic bench shows with a behavioural dead band of 0.3 step; the circuit is not built
+     - done. delta is 0.64 to 0.72 of the largest step on its smaller side at the five corners, and baseline_wander reads 0 changes at every corner (tracking bench, CI on commit 5dd39c1)
    * - 36
      - a passive clamp on in leaks 47 to 92 uA at 125 C and takes the trim range and transimpedance at ss_hot_low
      - serious
      - a clamp keyed to the booster output, leaking at most 0.1 uA with 50 uA held
      - overload_clamp_leak, ac and noise at every corner
-     - open, not built
+     - done for the leakage: the clamp leaks at most 0.43 nA with 50 uA held (overload_clamp_leak, CI on commit 5dd39c1), and the codes, transimpedance and noise moved by at most 0.02 dB and 0.013 mV (signoff sim of ac and noise at the five corners on commits bbdd536 and 22cb123). The recovery it was meant for is open with finding 30
    * - 37
      - a clamp on tia_out has no room below the Ip cascode's limit at ss, 1.62 V, 125 C with high passives
      - serious
      - Ip steered away from tia_out by the overload signal, no clamp on tia_out
      - function row and linearity margins at the crossings
-     - open, not built
+     - open. No clamp on tia_out was added. Ip is not steered: with in held by an ideal clamp, an ideal limit on tia_out gained only about 1 ns of recovery (design notes, what sets each recovery), so steering waits for a detector that holds in
    * - 38
      - cascoding the folded sources adds under 10 % of loop gain, and less capacitance on tia_out costs noise
      - serious
@@ -315,4 +315,4 @@ These findings come from reading the landed channel (commit 84e297a) for what a 
      - minor
      - track raised only in the quiet part of each shot period; strobe_kick at most 2 mV; a rising en always starts a full search
      - strobe_kick, logic bench, CI time
-     - open. A rising en starts a full search in the logic whether or not it is tracking; the rest waits for the tracking bench
+     - done. track is raised only in the quiet part of each shot period (datasheet, ports and tracking), a rising en starts a full search, and the strobe kick at out is at most 1.83 mV at the five corners (strobe_kick, CI on commit 5dd39c1). CI printed 16.8 min of wall time and 90.0 core-minutes of CPU with the new benches

@@ -50,6 +50,14 @@ SOURCES = {
     "hold_slack_slow": "routed search logic",
     "setup_slack_fast": "routed search logic",
     "hold_slack_fast": "routed search logic",
+    "overload_recovery": "extracted core",
+    "overload_departure": "extracted core",
+    "overload_clamp_leak": "schematic core blocks",
+    "tracking_time": "channel with track, extracted core",
+    "tracking_error": "channel with track, extracted core",
+    "baseline_wander": "channel with track, extracted core",
+    "strobe_kick": "channel with track, extracted core",
+    "vref_current": "channel with track, extracted core",
 }
 
 
@@ -140,7 +148,10 @@ def main():
                 cells.append("no value")
         if row["name"] not in SOURCES:
             sys.exit(f"results_table: no source named for row {row['name']}")
-        print(f"| {row['name']} | {SOURCES[row['name']]} | {limit_text(row)} | " + " | ".join(cells) + " |")
+        source = SOURCES[row["name"]]
+        if not arguments.schematic:
+            source = source.replace(" / schematic", "")
+        print(f"| {row['name']} | {source} | {limit_text(row)} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

@@ -222,12 +222,8 @@ def _excluded(instant, windows):
     return any(begin <= instant <= end for begin, end in windows)
 
 
-def recovery_time(t, y, baseline, tolerance, start, stop, excluded=()):
-    """Time after start from which y stays within tolerance of baseline up to stop.
-
-    Samples inside the excluded windows (begin, end) are skipped. If y leaves the band at stop, the
-    whole span is returned.
-    """
+def _kept(t, start, stop, excluded):
+    """Indices of the samples from start to stop that lie outside the excluded windows."""
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(
             f"window {start:.4g} to {stop:.4g} s is empty or outside the record ({t[0]:.4g} to {t[-1]:.4g} s)"
@@ -235,6 +231,16 @@ def recovery_time(t, y, baseline, tolerance, start, stop, excluded=()):
     indices = [i for i in range(bisect_left(t, start), bisect_right(t, stop)) if not _excluded(t[i], excluded)]
     if not indices:
         raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s outside the excluded windows")
+    return indices
+
+
+def recovery_time(t, y, baseline, tolerance, start, stop, excluded=()):
+    """Time after start from which y stays within tolerance of baseline up to stop.
+
+    Samples inside the excluded windows (begin, end) are skipped. If y leaves the band at stop, the
+    whole span is returned.
+    """
+    indices = _kept(t, start, stop, excluded)
     left = start
     for i in indices:
         departure = y[i] - baseline
@@ -253,12 +259,4 @@ def recovery_time(t, y, baseline, tolerance, start, stop, excluded=()):
 
 def largest_departure(t, y, baseline, start, stop, excluded=()):
     """Signed value of y - baseline of largest magnitude between start and stop, outside the excluded windows."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(
-            f"window {start:.4g} to {stop:.4g} s is empty or outside the record ({t[0]:.4g} to {t[-1]:.4g} s)"
-        )
-    values = [y[i] - baseline for i in range(bisect_left(t, start), bisect_right(t, stop))
-              if not _excluded(t[i], excluded)]
-    if not values:
-        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s outside the excluded windows")
-    return max(values, key=abs)
+    return max((y[i] - baseline for i in _kept(t, start, stop, excluded)), key=abs)

@@ -13,25 +13,17 @@ from towpath.measure import (  # noqa: E402
     step_response,
     value_at,
 )
+from towpath.tracking import LEVEL_BITS, level_at  # noqa: E402
 from towpath.waveform import WaveformError, read, run_folder  # noqa: E402
 
-CODE_BITS = ("v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)")
 STARTUP_BAND = 5e-3     # V around the untrimmed level
 STROBE_GUARD = 2e-9     # s before the first strobe, ahead of any kickback
 BASELINE_SPAN = 50e-9   # s before the pulse onset
 
 
-def code_at(waveform, instant, threshold):
-    t = waveform.time
-    code = 0
-    for name in CODE_BITS:
-        code = 2 * code + (value_at(t, waveform[name], instant) > threshold)
-    return code, int(value_at(t, waveform["v(half)"], instant) > threshold)
-
-
 def main():
-    required = ("v(vdd)", "v(out)", "v(vref)", "v(en)", "v(done)", "i(vsipm)", "v(half)", "v(strobe)")
-    waveform = read(run_folder() / "channel.txt", required=required + CODE_BITS)
+    required = ("v(vdd)", "v(out)", "v(vref)", "v(en)", "v(done)", "i(vsipm)", "v(strobe)")
+    waveform = read(run_folder() / "channel.txt", required=required + LEVEL_BITS)
     t = waveform.time
     out, vref, current = waveform["v(out)"], waveform["v(vref)"], waveform["i(vsipm)"]
 
@@ -50,7 +42,7 @@ def main():
     untrimmed = value_at(t, out, untrimmed_at)
     untrimmed_offset = untrimmed - value_at(t, vref, untrimmed_at)
     settled_at = settle_time(t, out, untrimmed, STARTUP_BAND, supply_up, untrimmed_at)
-    reset_code, reset_half = code_at(waveform, untrimmed_at, logic)
+    reset_code, reset_half = divmod(level_at(waveform, untrimmed_at, logic), 2)
 
     # Trimmed baseline
     pulses = [p for p in find_pulses(t, current) if p.onset > done]
@@ -60,7 +52,7 @@ def main():
     if pulse.onset - BASELINE_SPAN < done:
         raise MeasureError(f"less than {BASELINE_SPAN * 1e9:g} ns between done and the pulse")
     offset = mean_over(t, [o - r for o, r in zip(out, vref)], pulse.onset - BASELINE_SPAN, pulse.onset)
-    final_code, final_half = code_at(waveform, pulse.onset, logic)
+    final_code, final_half = divmod(level_at(waveform, pulse.onset, logic), 2)
 
     # Pulse transimpedance
     step = step_response(t, out, current, pulse, baseline_span=BASELINE_SPAN)

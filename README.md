@@ -73,7 +73,7 @@ The core is 277 x 304.9 um (84,458 um2), drawn by `make layout` and shown by scr
 
 Each cell gives the row's worst point at that corner (dark current 0 and 5 uA where the row names both). The source column says what was simulated. "Channel, extracted core" is the whole channel with the core as Magic extracts it and the dac, comparator and kit buffers as schematic, with the search logic in d_cosim. Where a cell holds two figures, they are the extracted core and the model, in that order. The linearity row is stated on the schematic by the specification, and its bench instantiates the core's schematic blocks. The mismatch rows run 16 samples at tt, ss_cold_low and ff_hot_high, and "not held here" marks a corner where a row is not stated. model_dac_line, the supply_gain rows and the tracking and overload rows are the project's own (signoff/towpath.toml). model_dac_line holds the dac to the straight baseline that the model assumes, the tracking rows come from the tracking bench and the overload rows from the overload benches (doc/datasheet.rst).
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of main at commit 5dd39c1, beside a copy of shared, on 2026-12-25. It ended SIGNOFF OPEN for towpath (spec 29 of 31 items, the two open ones being overload_recovery and overload_departure, both listed in signoff/pending; faults 5 of 5 caught) and SIGNOFF PASS for core, and printed 16.8 min of wall time and 90.0 core-minutes of CPU on 8 cores. The core's own row (signoff/core.toml) is 80.31, 79.12, 78.24, 78.86 and 82.14 dBohm at the five corners in that order. The model figures are the model bench's, in the same CI run. The schematic figures of earlier runs are no longer printed, because the comparator's filter and the TIA have changed since. The table is printed by `make results` (scripts/results_table.py). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
+Run: `bash .ci/run` with an empty HOME on a clean clone of main at commit 5dd39c1, beside a copy of shared, on 2026-12-25. It ended SIGNOFF OPEN for towpath (spec 29 of 31 items, the two open ones being overload_recovery and overload_departure, both listed in signoff/pending; faults 5 of 5 caught) and SIGNOFF PASS for core, and printed 16.8 min of wall time and 90.0 core-minutes of CPU on 8 cores. The same command on a clean clone of commit 2a13a2d, after the benches' logic drives moved into one include, gave every figure of spec/values.csv unchanged and printed 15.7 min and 84.8 core-minutes. The core's own row (signoff/core.toml) is 80.31, 79.12, 78.24, 78.86 and 82.14 dBohm at the five corners in that order. The model figures are the model bench's, in the same CI run. The schematic figures of earlier runs are no longer printed, because the comparator's filter and the TIA have changed since. The table is printed by `make results` (scripts/results_table.py). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
 
 A small pulse is slower than the 20 uA pulse that the rise row holds: 1 uA rises in 9.9 ns at tt and 17.4 ns at ss_cold_low on the extracted core, because the post-amplifier's loop gain is only 8 to 11 (doc/design_review.rst, finding 27, open for the next cut).
 

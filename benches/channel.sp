@@ -6,7 +6,6 @@ towpath-sipm channel: power-up, calibration by the search logic, then a 20 uA pu
 * SUPPLY AND REFERENCES
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Iref 0 iref 20u
-Riref iref 0 1Meg
 Vref vref_source 0 1.1
 Rvref vref_source vref 1k
 
@@ -25,7 +24,7 @@ Rtrack track 0 1k
 
 .control
 set num_threads=1
-save vdd out vref en done vsipm#branch code5 code4 code3 code2 code1 code0 half strobe iref in
+save vdd vdd#branch out vref en done vsipm#branch code5 code4 code3 code2 code1 code0 half strobe iref in
 tran 0.5n 4.4u 0 5n
 
 * POWER-UP ORDER
@@ -42,6 +41,6 @@ echo "first_strobe_ns = $&first_strobe_ns"
 
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(vdd) v(out) v(vref) v(en) v(done) i(vsipm) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(strobe)
+wrdata channel.txt v(vdd) i(vdd) v(out) v(vref) v(en) v(done) i(vsipm) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(strobe)
 .endc
 .end

@@ -19,10 +19,11 @@ from towpath.waveform import WaveformError, read, run_folder  # noqa: E402
 STARTUP_BAND = 5e-3     # V around the untrimmed level
 STROBE_GUARD = 2e-9     # s before the first strobe, ahead of any kickback
 BASELINE_SPAN = 50e-9   # s before the pulse onset
+SUPPLY_SETTLE = 200e-9  # s after done, before the supply current is averaged
 
 
 def main():
-    required = ("v(vdd)", "v(out)", "v(vref)", "v(en)", "v(done)", "i(vsipm)", "v(strobe)")
+    required = ("v(vdd)", "i(vdd)", "v(out)", "v(vref)", "v(en)", "v(done)", "i(vsipm)", "v(strobe)")
     waveform = read(run_folder() / "channel.txt", required=required + LEVEL_BITS)
     t = waveform.time
     out, vref, current = waveform["v(out)"], waveform["v(vref)"], waveform["i(vsipm)"]
@@ -54,6 +55,12 @@ def main():
     offset = mean_over(t, [o - r for o, r in zip(out, vref)], pulse.onset - BASELINE_SPAN, pulse.onset)
     final_code, final_half = divmod(level_at(waveform, pulse.onset, logic), 2)
 
+    # Supply current at the calibrated code, up to the pulse
+    supply_from = done + SUPPLY_SETTLE
+    if supply_from + BASELINE_SPAN > pulse.onset:
+        raise MeasureError(f"less than {(SUPPLY_SETTLE + BASELINE_SPAN) * 1e9:g} ns between done and the pulse")
+    supply_current = -mean_over(t, waveform["i(vdd)"], supply_from, pulse.onset)
+
     # Pulse transimpedance
     step = step_response(t, out, current, pulse, baseline_span=BASELINE_SPAN)
     output_step = step.settled - step.baseline
@@ -68,6 +75,7 @@ def main():
         "baseline_error_mv": abs(offset) * 1e3,
         "baseline_untrimmed_mv": untrimmed_offset * 1e3,
         "pulse_tz_dbohm": decibels(output_step / step.input_step),
+        "idd_trimmed_ma": supply_current * 1e3,
         "reset_code": reset_code + 0.5 * reset_half,
         "final_code": final_code + 0.5 * final_half,
         "baseline_offset_mv": offset * 1e3,

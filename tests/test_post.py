@@ -108,13 +108,14 @@ def test_post_without_run_folder_fails():
 VREF = 1.15
 SUPPLY_TAU = 100e-9
 PULSE_OHM = 1e4
+TRIMMED_SUPPLY = 1.19e-3
 
 
 def channel_record(untrimmed_offset, trimmed_offset, pulse_ohm=PULSE_OHM, strobes=True):
     times = [i * 0.5e-9 for i in range(10001)]
     untrimmed = VREF + untrimmed_offset
     columns = {name: [] for name in (
-        "time", "v(vdd)", "v(out)", "v(vref)", "v(en)", "v(done)", "i(vsipm)",
+        "time", "v(vdd)", "i(vdd)", "v(out)", "v(vref)", "v(en)", "v(done)", "i(vsipm)",
         "v(code5)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)", "v(half)", "v(strobe)",
     )}
     final_code = (0, 1, 1, 0, 1, 0)
@@ -133,8 +134,10 @@ def channel_record(untrimmed_offset, trimmed_offset, pulse_ohm=PULSE_OHM, strobe
             phase = (t - 2.0e-6) % 0.2e-6
             strobe = edge(phase, 0.0) - edge(phase, 0.1e-6)
         bits = (LOGIC, 0, 0, 0, 0, 0) if t < 3.4e-6 else tuple(LOGIC * bit for bit in final_code)
+        # The search's current until 150 ns after done, and the pulse's own above it
+        supply = 1.0e-3 if t < 3.65e-6 else TRIMMED_SUPPLY + 0.2e-3 * (current > 1e-6)
         values = (
-            t, min(t / 1e-6, 1.0) * LOGIC, out, VREF, edge(t, 1.0e-6), edge(t, 3.5e-6), current,
+            t, min(t / 1e-6, 1.0) * LOGIC, -supply, out, VREF, edge(t, 1.0e-6), edge(t, 3.5e-6), current,
             *bits, edge(t, 3.45e-6), strobe,
         )
         for column, value in zip(columns.values(), values):
@@ -159,6 +162,7 @@ def test_channel_post_known_answers(tmp_path, untrimmed_offset, trimmed_offset):
     assert figures["baseline_error_mv"] == pytest.approx(abs(trimmed_offset) * 1e3, abs=1e-3)
     assert figures["baseline_untrimmed_mv"] == pytest.approx((level - VREF) * 1e3, abs=1e-3)
     assert figures["pulse_tz_dbohm"] == pytest.approx(80.0, abs=0.01)
+    assert figures["idd_trimmed_ma"] == pytest.approx(TRIMMED_SUPPLY * 1e3, abs=1e-4)
     assert figures["reset_code"] == 32
     assert figures["final_code"] == 26.5
 

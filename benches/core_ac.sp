@@ -13,7 +13,6 @@ Idark 0 in {idark}
 Isipm 0 sipm dc 0 ac 1
 Vsipm sipm in 0
 Iiref 0 iref 20u
-Riref iref 0 1meg
 
 * TRIM AND DAC REFERENCE
 * The bench stands in for the DAC: a current into tia_out, searched until out sits at the

@@ -5,7 +5,6 @@ Vsipm sipm in 0
 
 * REFERENCES
 Iiref 0 iref 20u
-Riref iref 0 1meg
 Vvref vref_source 0 1.1
 Cvref vref_source 0 100n
 Rvref vref_source vref 1k

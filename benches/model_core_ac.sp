@@ -16,7 +16,6 @@ Cdet in 0 30p
 Isipm 0 sipm dc 0 ac 1
 Vsipm sipm in 0
 Iiref 0 iref 20u
-Riref iref 0 1meg
 
 * TRIM AND DAC REFERENCE
 Itrim 0 tia_out {trim_current}

@@ -9,7 +9,6 @@ Vdd vdd 0 {vdd}
 * SIPM AND REFERENCE
 Isipm 0 in 0
 Iiref 0 iref 20u
-Riref iref 0 1meg
 
 * TRIM AND DAC REFERENCE
 * The bench stands in for the DAC, as in the core's own bench: a current into tia_out and a

@@ -28,7 +28,6 @@ Cload_loop out_loop 0 1p
 Cdet_loop in_loop 0 30p
 Idark_loop 0 in_loop {idark}
 Iiref_loop 0 iref_loop 20u
-Riref_loop iref_loop 0 1meg
 
 * PAIR FIXTURE
 * The channel with tia_out held at the calibrated level, so the current through the holding
@@ -42,7 +41,6 @@ Idark_pair 0 in_pair {idark}
 Isipm_pair 0 sipm_pair dc 0 ac 1
 Vsipm_pair sipm_pair in_pair 0
 Iiref_pair 0 iref_pair 20u
-Riref_pair iref_pair 0 1meg
 
 .control
 set num_threads=1

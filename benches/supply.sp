@@ -7,7 +7,6 @@ towpath-sipm supply current with the comparator clocked at 10 MHz
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
 Iref 0 iref 20u
-Riref iref 0 1Meg
 Vref vref_source 0 1.1
 Rvref vref_source vref 1k
 

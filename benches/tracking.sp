@@ -7,7 +7,6 @@ towpath-sipm channel tracking: power-up and search, then track while the dark cu
 * SUPPLY AND REFERENCES
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Iref 0 iref 20u
-Riref iref 0 1Meg
 Vref vref_source 0 1.1
 Rvref vref_source vref 1k
 

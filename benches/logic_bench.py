@@ -26,12 +26,12 @@ from towpath.waveform import WaveformError, run_folder  # noqa: E402
 # linear function of code and current that the expected codes are computed from.
 MODEL = {
     "tz": 10.44e3,
-    "fn": 52.88e6,
-    "zeta": 0.5312,
-    "fp": 28.02e6,
-    "offset": 0.6816,
-    "step": 13.41e-3,
-    "half_step": 7.136e-3,
+    "fn": 52.95e6,
+    "zeta": 0.5266,
+    "fp": 26.79e6,
+    "offset": 0.6806,
+    "step": 13.39e-3,
+    "half_step": 7.125e-3,
     "swing": 10.0,
 }
 SUPPLY = 1.8

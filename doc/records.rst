@@ -1,7 +1,7 @@
 Long records on the model
 ==========================
 
-Every figure on this page comes from the Verilog-A model (models/towpath_channel.va), fitted at each corner by the model bench from the extracted core and the dac alone, and simulated in ngspice. None of them is a transistor figure. They were made by ``make records`` on commit 983ffbf, which runs the model bench at the five corners and then scripts/records.py. A figure outside the specification's limit is marked as a miss and kept.
+Every figure on this page comes from the Verilog-A model (models/towpath_channel.va), fitted at each corner by the model bench from the extracted core and the dac alone, and simulated in ngspice. None of them is a transistor figure. They were made by ``make records`` on commit b9a1b0a, which runs the model bench at the five corners and then scripts/records.py. A figure outside the specification's limit is marked as a miss and kept.
 
 Fitted parameters
 -----------------
@@ -22,59 +22,59 @@ Fitted parameters
      - flicker (V^2)
    * - tt
      - 10.437
-     - 52.9
-     - 0.531
-     - 28.0
+     - 53.0
+     - 0.527
+     - 26.8
      - 0.627
-     - 0.6816
-     - 13.41
-     - 7.14
-     - 158
-     - 5.29e-10
+     - 0.6806
+     - 13.39
+     - 7.12
+     - 161
+     - 5.25e-10
    * - ss_hot_low
-     - 9.106
-     - 48.1
-     - 0.537
-     - 21.0
+     - 9.105
+     - 48.2
+     - 0.533
+     - 19.7
      - 0.423
-     - 0.6048
-     - 11.88
-     - 6.13
-     - 165
-     - 4.26e-10
+     - 0.6036
+     - 11.85
+     - 6.11
+     - 173
+     - 4.22e-10
    * - ss_cold_low
-     - 8.224
+     - 8.225
      - 58.4
-     - 0.519
-     - 17.2
-     - 0.438
-     - 0.5832
-     - 10.52
-     - 5.53
-     - 117
-     - 4.09e-10
+     - 0.521
+     - 16.6
+     - 0.437
+     - 0.5821
+     - 10.50
+     - 5.51
+     - 123
+     - 4.05e-10
    * - ff_cold_low
-     - 8.816
-     - 66.3
-     - 0.502
-     - 33.1
-     - 0.702
-     - 0.5960
-     - 11.16
-     - 6.13
-     - 128
-     - 4.78e-10
+     - 8.815
+     - 66.0
+     - 0.494
+     - 32.4
+     - 0.700
+     - 0.5942
+     - 11.13
+     - 6.11
+     - 129
+     - 4.75e-10
    * - ff_hot_high
      - 12.893
-     - 44.2
-     - 0.514
-     - 33.2
-     - 0.625
-     - 0.8378
-     - 16.65
-     - 8.95
-     - 213
-     - 6.3e-10
+     - 44.3
+     - 0.503
+     - 32.3
+     - 0.624
+     - 0.8371
+     - 16.63
+     - 8.94
+     - 215
+     - 6.28e-10
 
 Linearity, 1 to 100 uA
 ----------------------
@@ -105,37 +105,37 @@ A train of 300 ns pulses with 2 ns edges into 30 pF, each settled step held agai
      - 0.00
      - -0.01
      - -0.32
-     - -4.15
-     - -14.57
-     - -24.90
-     - -33.21
-     - -39.88
+     - -4.16
+     - -14.59
+     - -24.92
+     - -33.23
+     - -39.90
    * - ss_hot_low
      - 0.00
      - 0.00
      - 0.00
      - 0.00
      - -0.01
-     - -0.54
-     - -8.62
-     - -22.63
-     - -33.62
-     - -41.91
-     - -48.37
-     - -53.53
+     - -0.55
+     - -8.69
+     - -22.72
+     - -33.69
+     - -41.98
+     - -48.42
+     - -53.58
    * - ss_cold_low
      - 0.00
      - 0.00
      - 0.00
      - 0.00
      - 0.00
-     - -0.06
-     - -1.95
-     - -12.08
-     - -24.05
-     - -33.50
-     - -40.88
-     - -46.79
+     - -0.07
+     - -1.97
+     - -12.14
+     - -24.11
+     - -33.55
+     - -40.93
+     - -46.84
    * - ff_cold_low
      - 0.00
      - 0.00
@@ -145,26 +145,26 @@ A train of 300 ns pulses with 2 ns edges into 30 pF, each settled step held agai
      - 0.00
      - 0.00
      - -0.07
-     - -0.75
-     - -4.46
-     - -12.25
-     - -20.50
+     - -0.78
+     - -4.63
+     - -12.50
+     - -20.75
    * - ff_hot_high
      - 0.00
      - 0.00
      - 0.00
      - 0.00
      - 0.00
-     - -0.28
-     - -5.91
-     - -19.39
-     - -30.78
-     - -39.42
-     - -46.15
-     - -51.54
+     - -0.29
+     - -5.95
+     - -19.45
+     - -30.83
+     - -39.47
+     - -46.19
+     - -51.57
 
-- ss_hot_low: 8.62 % up to 50 uA on the model, over the stretch row's 3 % (the row is stated at tt only, so this is recorded, not judged).
-- ff_hot_high: 5.91 % up to 50 uA on the model, over the stretch row's 3 % (the row is stated at tt only, so this is recorded, not judged).
+- ss_hot_low: 8.69 % up to 50 uA on the model, over the stretch row's 3 % (the row is stated at tt only, so this is recorded, not judged).
+- ff_hot_high: 5.95 % up to 50 uA on the model, over the stretch row's 3 % (the row is stated at tt only, so this is recorded, not judged).
 
 Pulse response
 --------------
@@ -180,30 +180,30 @@ Rise (10 to 90 %) and overshoot of the 1 uA and 20 uA pulses of the same train. 
      - 20 uA rise (ns)
      - 20 uA overshoot (%)
    * - tt
-     - 10.45
+     - 10.79
      - 0.00
-     - 10.45
+     - 10.79
      - 0.00
    * - ss_hot_low
-     - 13.99
+     - 15.07
      - 0.00
-     - 13.99
+     - 15.07
      - 0.00
    * - ss_cold_low
-     - 19.54
+     - 20.45
      - 0.00
-     - 19.54
+     - 20.45
      - 0.00
    * - ff_cold_low
-     - 8.47
+     - 8.54
      - 0.00
-     - 8.47
+     - 8.54
      - 0.00
    * - ff_hot_high
-     - 9.68
-     - 3.58
-     - 9.68
-     - 3.58
+     - 9.69
+     - 3.48
+     - 9.69
+     - 3.48
 
 Output noise spectrum, 1 kHz to 1 GHz
 -------------------------------------
@@ -226,65 +226,65 @@ The model's .noise at out, with 30 pF at in and 1 pF at out. Densities in nV/rtH
      - 1 kHz to 500 MHz (mV)
      - 1 kHz to 1 GHz (mV)
    * - tt
-     - 744
-     - 279
-     - 174
-     - 159
-     - 151
-     - 118
-     - 13
-     - 0.453
-     - 0.0124
-     - 0.947
-     - 0.947
-   * - ss_hot_low
-     - 674
-     - 264
+     - 743
+     - 280
      - 177
-     - 166
-     - 152
-     - 104
-     - 8.47
-     - 0.293
-     - 0.008
-     - 0.874
-     - 0.875
-   * - ss_cold_low
-     - 650
-     - 234
-     - 133
+     - 163
+     - 154
      - 119
-     - 103
-     - 64
-     - 7.57
-     - 0.254
-     - 0.00688
-     - 0.588
-     - 0.589
-   * - ff_cold_low
-     - 703
-     - 253
-     - 145
-     - 130
+     - 12.9
+     - 0.444
+     - 0.0121
+     - 0.955
+     - 0.955
+   * - ss_hot_low
+     - 672
+     - 268
+     - 185
+     - 174
+     - 157
+     - 105
+     - 8.41
+     - 0.29
+     - 0.00791
+     - 0.895
+     - 0.895
+   * - ss_cold_low
+     - 649
+     - 236
+     - 138
      - 124
-     - 103
-     - 20.3
-     - 0.688
-     - 0.0186
-     - 0.856
-     - 0.857
+     - 107
+     - 65
+     - 7.64
+     - 0.256
+     - 0.00694
+     - 0.606
+     - 0.606
+   * - ff_cold_low
+     - 702
+     - 253
+     - 146
+     - 131
+     - 125
+     - 104
+     - 20.1
+     - 0.675
+     - 0.0183
+     - 0.861
+     - 0.862
    * - ff_hot_high
-     - 822
-     - 329
-     - 227
-     - 215
-     - 209
-     - 179
-     - 14.2
-     - 0.505
-     - 0.0138
-     - 1.328
-     - 1.328
+     - 821
+     - 330
+     - 229
+     - 217
+     - 211
+     - 181
+     - 14.1
+     - 0.497
+     - 0.0136
+     - 1.339
+     - 1.340
 
 
 Calibration over every code
@@ -307,41 +307,41 @@ The search logic in d_cosim trims the model at each corner's supply, three times
      - 196
      - 64 (0 to 63)
      - 0
-     - -476 to 476
-     - -3.59 to 4.46
-     - -53.2 to 54.1
+     - -475 to 475
+     - -3.59 to 4.45
+     - -53.1 to 54.0
      - 2453
    * - ss_hot_low
      - 196
      - 64 (0 to 63)
      - 0
-     - -422 to 422
-     - -3.37 to 3.75
-     - -47.3 to 47.7
+     - -421 to 421
+     - -3.37 to 3.74
+     - -47.2 to 47.6
      - 2453
    * - ss_cold_low
      - 196
      - 64 (0 to 63)
      - 0
      - -373 to 373
-     - -2.89 to 3.43
-     - -41.8 to 42.4
+     - -2.88 to 3.42
+     - -41.7 to 42.2
      - 2453
    * - ff_cold_low
      - 196
      - 64 (0 to 63)
      - 0
-     - -396 to 396
-     - -2.81 to 3.89
-     - -44.1 to 45.2
+     - -395 to 395
+     - -2.79 to 3.88
+     - -44.0 to 45.0
      - 2453
    * - ff_hot_high
      - 196
      - 64 (0 to 63)
      - 0
      - -591 to 591
-     - -4.37 to 5.62
-     - -66.0 to 67.2
+     - -4.36 to 5.62
+     - -65.9 to 67.2
      - 2453
 
 
@@ -364,36 +364,36 @@ After a search at no dark current, the logic in d_cosim tracks the model at each
      - Bottom end: levels, changes
    * - tt
      - 4.02
-     - 47 to 62
+     - 47 to 63
      - 6.72
-     - 2.60
+     - 2.89
      - 0
      - 0
      - 127 to 127, 0
      - 0 to 0, 0
    * - ss_hot_low
-     - 3.56
-     - 68 to 83
-     - 5.81
-     - 2.06
+     - 3.55
+     - 68 to 84
+     - 5.83
+     - 2.53
      - 0
      - 0
      - 127 to 127, 0
      - 0 to 0, 0
    * - ss_cold_low
-     - 3.16
-     - 83 to 98
-     - 5.19
-     - 2.37
+     - 3.15
+     - 83 to 99
+     - 5.17
+     - 1.85
      - 0
      - 0
      - 127 to 127, 0
      - 0 to 0, 0
    * - ff_cold_low
-     - 3.35
-     - 74 to 90
-     - 5.26
-     - 2.76
+     - 3.34
+     - 75 to 91
+     - 5.51
+     - 0.92
      - 0
      - 0
      - 127 to 127, 0
@@ -401,8 +401,8 @@ After a search at no dark current, the logic in d_cosim tracks the model at each
    * - ff_hot_high
      - 4.99
      - 16 to 31
-     - 8.40
-     - 3.50
+     - 8.38
+     - 4.40
      - 0
      - 0
      - 127 to 127, 0

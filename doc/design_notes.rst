@@ -249,3 +249,11 @@ Bias sized for 19.1 uA in iref
 Every bench fed iref from a 20 uA source with 1 MOhm from the pin to ground. iref sits at 0.90 V at tt, so 0.90 uA went into the resistor and only 19.1 uA into the pin, and the whole bias budget was sized and signed off at that current while the port table gave 20 uA. With exactly 20 uA into the pin every bias current was 4.7 % higher and the channel missed the supply limit at the code that the search picks: 1.19991, 1.2002, 1.20023, 1.20031 and 1.19988 mA for 0, 1, 2.5, 4 and 5 uA of dark current, with the codes 3 to 4 steps lower (supply_current_trimmed, ``signoff sim`` of the channel bench at tt on commit f016f36). The supply bench read under the limit only because it also ran at 19.1 uA.
 
 The reference diode now takes the port table's 20 uA at the density of the nbias sources: XN0 is 18 um wide instead of 17.2, and its source resistor 7.15 kOhm instead of 7.49 kOhm, so the diode's gate sits where it sat with 19.1 uA and every mirrored current is the one that was signed off. Every bench feeds exactly 20 uA into the pin, from the current source alone. The same run on the working tree gave 1.1461 to 1.1466 mA at the five dark currents, with the final codes of the earlier CI (31.5 at 0 uA and 27.5 at 5 uA), and the supply bench 1.1516 mA.
+
+Plots
+-----
+
+Transimpedance plot after the supply-gain run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The transimpedance plot adds its sweep to the end of the ac bench's control block, and the ac bench now ends with the supply-gain run, which moves the AC drive from the SiPM to vdd. The sweep then divided by a zero input current, wrote no data, and ``make plots`` stopped with "not drawn: transimpedance" (commit 2f38531). The plot deck now moves the drive back to the SiPM before its sweep.

@@ -3,7 +3,7 @@ towpath-sipm receive channel
 
 The channel converts the current of a 30 pF SiPM into a voltage at ``out`` with a transimpedance of about 80 dBohm and a rise time under 12 ns, and trims its own output baseline onto ``vref`` at every power-up. It runs from one 1.8 V supply (1.62 to 1.98 V) from -40 to 125 C on SKY130.
 
-The core (TIA, post-amplifier and bias) is drawn and every figure marked extracted below simulates Magic's extraction of it with capacitance. The DAC, the comparator and the logic buffers are schematic with estimated wire loads, and the search logic runs in d_cosim. A Verilog-A model of the channel, fitted at each corner from the extracted core and the dac, is given for system simulation. Each figure names its run and its source (schematic, extracted or model). "CI" is the CI run named in the README's results section (commit 5dd39c1).
+The core (TIA, post-amplifier and bias) is drawn and every figure marked extracted below simulates Magic's extraction of it with capacitance. The DAC, the comparator and the logic buffers are schematic with estimated wire loads, and the search logic runs in d_cosim. A Verilog-A model of the channel, fitted at each corner from the extracted core and the dac, is given for system simulation. Each figure names its run and its source (schematic, extracted or model). "CI" is the CI run named in the README's results section (commit 2f38531).
 
 Ports
 -----
@@ -13,8 +13,8 @@ Port        Direction Level               Function
 =========== ========= =================== ======================================================================
 vdd, vss    supply    1.62 to 1.98 V      one supply for the analog blocks and the logic
 in          input     about 0.53 V        SiPM anode, the signal current flows into the pin
-out         output    vref after trim     drives the comparator and up to 1 pF
-iref        input     20 uA, about 0.9 V  reference current, flowing into the pin
+out         output    vref after trim     drives the comparator and 1 pF of routing
+iref        input     20 uA, about 0.9 V  reference current, flowing into the pin from a current source
 vref        input     1.1 V               baseline reference for the comparator
 clk         input     10 MHz              clock of the search logic
 rst_n       input     logic               asynchronous reset, code 100000, half and done low
@@ -28,9 +28,9 @@ The levels of ``in`` and ``iref`` are those at tt in CI.
 Operation
 ---------
 
-The regulated common-gate stage holds ``in`` near 0.53 V at tt (CI) and passes the SiPM current into RL (8 kOhm) at ``tia_out``. M1 carries the 133 uA sink current less the input current, and the booster M2 (390 uA) with R2 and C2 places the input pole pair near 58 MHz with a damping of 0.60 at tt (CI). The post-amplifier is a two-stage amplifier in non-inverting feedback with a gain of 36/25 from one unit resistor, so the follower's gate-source voltage and the pair's gm leave both the gain and the output level, and the trimmed ``tia_out`` sits at vref/1.44 = 0.76 V.
+The regulated common-gate stage holds ``in`` near 0.53 V at tt (CI) and passes the SiPM current into RL (8 kOhm) at ``tia_out``. M1 carries the 133 uA sink current less the input current, and the booster M2 (390 uA) with R2 and C2 places the input pole pair near 56 MHz with a damping of 0.61 at tt (CI). The post-amplifier is a two-stage amplifier in non-inverting feedback with a gain of 36/25 from one unit resistor, so the follower's gate-source voltage and the pair's gm leave both the gain and the output level, and the trimmed ``tia_out`` sits at vref/1.44 = 0.76 V.
 
-The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.285 uA into ``tia_out``, 13.41 mV a step at ``out`` near the calibrated code at tt, and the half cell adds 0.684 uA (0.53 of a step) after the search to centre the residual error (model bench at tt, CI). The range from code 0 to 63 reads less than 63 steps at ``out`` (681 mV at tt), because the low codes take ``out`` below the post-amplifier's input range.
+The untrimmed baseline is a product of bias currents and poly resistors, so it moves with the resistor corner and temperature. The trim DAC adds binary-weighted steps of 1.283 uA into ``tia_out``, 13.39 mV a step at ``out`` near the calibrated code at tt, and the half cell adds 0.683 uA (0.53 of a step) after the search to centre the residual error (model bench at tt, CI). The range from code 0 to 63 reads less than 63 steps at ``out`` (679 mV at tt), because the low codes take ``out`` below the post-amplifier's input range.
 
 Calibration
 -----------
@@ -39,7 +39,7 @@ Calibration
 - ``en`` is synchronised by two flip-flops, and its rising edge latches a request. Only ``rst_n`` aborts a search, and an edge during a search is ignored.
 - A hold-off of 10 cycles follows the request, so a request at the supply's 90 % point decides nothing before the channel has started.
 - Each bit takes two cycles. The trial bit is set on one edge, ``strobe`` is high for the next cycle, and ``cmp`` is sampled on the edge that ends it. A decision of ``out`` above ``vref`` clears the trial bit.
-- After bit 0 the half cell is switched on and ``done`` rises, 2453 ns after ``en`` at every corner (CI).
+- After bit 0 the half cell is switched on and ``done`` rises, at most 2453 ns after ``en`` at every corner (CI).
 
 A one-cycle ``en`` pulse is enough to start a search, and dropping ``en`` during a search does not stop it. A second rising edge during a search is ignored, and ``rst_n`` low returns the outputs to code 100000 with ``half``, ``strobe`` and ``done`` low at any time. If ``en`` is already high when ``rst_n`` is released, a search starts at once, because the synchroniser leaves reset low and then sees ``en`` rise. The logic bench checks each of these sequences cycle by cycle (see Search logic).
 
@@ -56,14 +56,14 @@ The tracking bench runs the whole channel with the extracted core and the logic 
 Corner      Level, 0/5/0   Settling (us)    delta (mV)   Largest step     Strobe kick
             uA                              up / down    (mV)             (mV)
 =========== ============== ================ ============ ================ ================
-tt          63, 55, 62     6.4 / 6.7        5.3 / 4.7    7.1              1.36
-ss_hot_low  83, 76, 83     5.6 / 6.7        4.8 / 4.2    6.3              1.35
-ss_cold_low 99, 91, 98     6.4 / 6.7        4.3 / 3.8    5.4              1.42
-ff_cold_low 89, 82, 90     5.6 / 7.5        4.4 / 4.3    5.9              1.79
-ff_hot_high 31, 24, 31     5.6 / 6.7        6.5 / 5.6    8.7              1.83
+tt          63, 55, 62     6.4 / 6.7        5.3 / 4.6    6.9              1.36
+ss_hot_low  83, 76, 83     5.6 / 6.7        4.9 / 4.1    6.0              1.34
+ss_cold_low 99, 91, 98     6.4 / 5.9        4.3 / 3.7    5.3              1.41
+ff_cold_low 91, 83, 90     6.4 / 6.7        4.4 / 4.3    5.9              1.82
+ff_hot_high 31, 24, 31     5.6 / 5.9        6.5 / 5.6    8.8              1.83
 =========== ============== ================ ============ ================ ================
 
-Settling is the time from each step to the level's last change after it. After settling the baseline stays within 3.8 mV of ``vref``, the level does not change in the last 2 us at either dark current, and the net current through ``vref`` averages under 0.4 nA. The levels are given as 7-bit values ({code, half}). Transient runs are noiseless, and each level sits about 1 mV or more inside the band at worst, against 1.34 mV rms of output noise, so a wander driven by noise has not been simulated. The logic bench also checks the tracking around the model in ten cases with a behavioural dead band of 0.3 step (both ends, a dark count on a strobe, track raised during a search and dropped mid-vote, en and rst_n while tracking, a current step while tracking, no strobe while track is low), and on the model it stays within 8.4 mV of vref while the dark current ramps from 0 to 10 uA and back (``make records`` on commit 983ffbf, doc/records.rst).
+Settling is the time from each step to the level's last change after it. After settling the baseline stays within 4.0 mV of ``vref``, the level does not change in the last 2 us at either dark current, and the net current through ``vref`` averages under 0.4 nA. The levels are given as 7-bit values ({code, half}). Transient runs are noiseless, and each level sits about 1 mV or more inside the band at worst, against 1.34 mV rms of output noise, so a wander driven by noise has not been simulated. The logic bench also checks the tracking around the model in ten cases with a behavioural dead band of 0.3 step (both ends, a dark count on a strobe, track raised during a search and dropped mid-vote, en and rst_n while tracking, a current step while tracking, no strobe while track is low), and on the model it stays within 8.4 mV of vref while the dark current ramps from 0 to 10 uA and back (``make records`` on commit b9a1b0a, doc/records.rst).
 
 Overload
 --------
@@ -75,21 +75,21 @@ The overload bench drives 200 uA and 1 mA returns of 10 ns with 2 ns edges into 
 =========== ============================ =============================
 Corner      Recovery, 200 uA / 1 mA (ns) Departure, 200 uA / 1 mA (mV)
 =========== ============================ =============================
-tt          60.0 / 88.6                  13.6 / 149.0
-ss_hot_low  58.0 / 111.0                 10.8 / 126.5
-ss_cold_low 62.0 / 133.0                 12.5 / 199.9
-ff_cold_low 52.3 / 66.6                  10.4 / 69.8
-ff_hot_high 59.7 / 85.4                  19.9 / 226.6
+tt          60.2 / 88.4                  13.5 / 145.9
+ss_hot_low  58.1 / 110.6                 10.7 / 126.0
+ss_cold_low 62.3 / 132.9                 12.5 / 171.5
+ff_cold_low 52.7 / 67.0                  10.7 / 73.4
+ff_hot_high 59.8 / 85.4                  19.8 / 226.2
 =========== ============================ =============================
 
-Without the clamp a 1 mA return held ``out`` away from its baseline for 478 to 680 ns and left it about 30 mV high near 800 ns. With it ``out`` is back within 10 mV after 67 to 133 ns, and the 2 uA probes are seen after either return, but the specification's own 50 ns and 10 mV are not met (signoff/pending). After the return ``gate`` and the return buffer must climb back from near ground, M1 refills ``in`` from ``tia_out`` with its drain in triode, and ``out`` dips by up to 227 mV within about 60 ns of the return, so a low threshold sees a false echo in that window. Ideal probes show that the path must act within about 15 mV of the rest level of ``in``, before M1 cuts off, while a 50 uA pulse moves ``in`` by 6 mV (design notes, overload recovery). The clamp's gate also adds about 0.3 pF from ``gate`` to ``in``, which slowed the rise at ss_hot_low from 11.07 to 11.71 ns.
+Without the clamp a 1 mA return held ``out`` away from its baseline for 478 to 680 ns and left it about 30 mV high near 800 ns (the overload bench on commit bbdd536, with 19.1 uA in ``iref``). With it ``out`` is back within 10 mV after 67 to 133 ns (CI), and the 2 uA probes are seen after either return, but the specification's own 50 ns and 10 mV are not met (signoff/pending). After the return ``gate`` and the return buffer must climb back from near ground, M1 refills ``in`` from ``tia_out`` with its drain in triode, and ``out`` dips by up to 226 mV within about 60 ns of the return, so a low threshold sees a false echo in that window. Ideal probes show that the path must act within about 15 mV of the rest level of ``in``, before M1 cuts off, while a 50 uA pulse moves ``in`` by 6 mV (design notes, overload recovery, in runs with 19.1 uA in ``iref``). The clamp's gate also adds about 0.3 pF from ``gate`` to ``in``, which slowed the rise at ss_hot_low from 11.07 to 11.71 ns (CI on commits 049739b and 5dd39c1, with 19.1 uA in ``iref``), and it is 11.75 ns in CI now.
 
 .. image:: img/overload_response.png
 
 Characteristics
 ---------------
 
-The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot_low (1.62 V, 125 C, resistors and capacitors low), ss_cold_low (1.62 V, -40 C, low), ff_cold_low (1.98 V, -40 C, low) and ff_hot_high (1.98 V, 125 C, high). The source column says what was simulated. "Channel, extracted core" is the whole channel on transistors with the core extracted and the search logic in d_cosim (CI). Where a figure is given twice, they are the extracted core and the model (the model bench), both from CI. The schematic figures of earlier runs are not repeated, because the comparator and the TIA have changed since. The tracking and overload rows are the project's own (signoff/towpath.toml), and the overload recovery and departure rows are not met (see Overload). An empty cell is a corner where the specification does not state the row.
+The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot_low (1.62 V, 125 C, resistors and capacitors low), ss_cold_low (1.62 V, -40 C, low), ff_cold_low (1.98 V, -40 C, low) and ff_hot_high (1.98 V, 125 C, high). Every run feeds exactly 20 uA into ``iref`` from a current source and loads ``out`` with the comparator and 1 pF of routing. The source column says what was simulated. "Channel, extracted core" is the whole channel on transistors with the core extracted and the search logic in d_cosim (CI). Where a figure is given twice, they are the extracted core and the model (the model bench), both from CI. The schematic figures of earlier runs are not repeated, because the comparator and the TIA have changed since. The tracking and overload rows and the supply current at the searched code are the project's own (signoff/towpath.toml), and the overload recovery and departure rows are not met (see Overload). An empty cell is a corner where the specification does not state the row.
 
 .. list-table::
    :header-rows: 1
@@ -106,70 +106,78 @@ The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot
      - channel, extracted core
      - at least 78 dBohm
      - 80.38
-     - 79.11
+     - 79.12
      - 78.45
-     - 78.89
+     - 78.9
      - 82.19
    * - transimpedance at 1 MHz (dBohm)
      - extracted / model
      - at least 78 dBohm
      - 80.27 / 80.37
      - 79.06 / 79.18
-     - 78.23 / 78.29
-     - 78.81 / 78.9
+     - 78.22 / 78.29
+     - 78.8 / 78.9
      - 82.11 / 82.21
    * - baseline error after trim (mV)
      - channel, extracted core
      - at most 20 mV
-     - 5.735
-     - 1.953
-     - 4.816
-     - 5.312
-     - 4.89
+     - 4.069
+     - 4.414
+     - 2.318
+     - 2.456
+     - 5.702
    * - baseline error, 16 samples (mV)
      - channel, extracted core
      - at most 20 mV
-     - 7.668
+     - 7.092
      -
-     - 6.369
+     - 6.627
      -
-     - 9.818
+     - 12.02
    * - calibration after en (ns)
      - channel, extracted core
      - at most 3000 ns
-     - 2453
+     - 2450
+     - 2452
+     - 2451
      - 2450
      - 2453
-     - 2451
-     - 2454
    * - 10-90 % rise, 20 uA (ns)
      - extracted core
      - at most 12 ns
-     - 8.697
-     - 11.71
-     - 10.12
-     - 7.012
-     - 9.016
+     - 8.713
+     - 11.75
+     - 10.17
+     - 7.04
+     - 9.023
    * - overshoot, 20 uA (%)
      - extracted core
      - at most 20 %
-     - 6.777
-     - 0.02121
-     - 0.5418
-     - 6.033
-     - 10.51
+     - 6.738
+     - 0.02132
+     - 0.3972
+     - 5.942
+     - 10.5
    * - output noise, 1 kHz to 500 MHz (mV rms)
      - extracted / model
      - at most 1.5 mV rms
-     - 0.9906 / 0.9545
-     - 0.922 / 0.8948
-     - 0.6543 / 0.6053
-     - 0.9047 / 0.8615
-     - 1.343 / 1.338
-   * - supply current (mA)
+     - 0.9857 / 0.9543
+     - 0.9162 / 0.8946
+     - 0.6457 / 0.6057
+     - 0.8956 / 0.8605
+     - 1.341 / 1.338
+   * - supply current, vdd pin, reset code with a strobe every cycle (mA)
      - channel, extracted core
      - at most 1.2 mA
-     - 1.153
+     - 1.152
+     -
+     -
+     -
+     -
+   * - supply current, vdd pin, at the searched code, 0 to 5 uA dark (mA)
+     - channel, extracted core
+     - at most 1.2 mA
+     - 1.147
      -
      -
      -
@@ -177,83 +185,83 @@ The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot
    * - model against transistors, transimpedance at 1 MHz (dB)
      - model against the channel
      - at most 1 dB
-     - 0.09348
-     - 0.1174
-     - 0.05258
-     - 0.09604
-     - 0.09271
+     - 0.09583
+     - 0.1204
+     - 0.06611
+     - 0.1005
+     - 0.09322
    * - damping of the input pole pair
      - extracted core
      - 0.45 to 1
-     - 0.6107
-     - 0.7948
-     - 0.7503
-     - 0.603
-     - 0.5518
+     - 0.6112
+     - 0.7958
+     - 0.7516
+     - 0.604
+     - 0.5519
    * - post-amplifier phase margin (deg)
      - extracted core
      - at least 45 deg
-     - 59.17
-     - 61.28
-     - 60.88
-     - 57.48
-     - 59.79
-   * - start-up after the supply ramp (ns)
+     - 59.22
+     - 61.34
+     - 60.95
+     - 57.57
+     - 59.81
+   * - start-up after a 1 us supply ramp, from its 90 % point until out is within 5 mV of its level at the first strobe (ns)
      - channel, extracted core
      - at most 1000 ns
-     - 620.3
-     - 604
-     - 396.4
-     - 449
-     - 758.7
+     - 608.1
+     - 592.8
+     - 406.9
+     - 442.1
+     - 743.7
    * - dac's departure from the model's line (LSB)
      - model fit, schematic dac
      - at most 0.1 LSB
-     - 3.178e-05
-     - 1.485e-05
-     - 1.883e-05
-     - 3.224e-05
-     - 2.292e-05
+     - 4.229e-05
+     - 2.31e-05
+     - 2.538e-05
+     - 3.397e-05
+     - 2.585e-05
    * - overload, recovery within 10 mV (ns)
      - extracted core
      - at most 50 ns
-     - 88.59
-     - 111
-     - 133
-     - 66.64
-     - 85.37
+     - 88.44
+     - 110.6
+     - 132.9
+     - 66.98
+     - 85.39
    * - overload, later departure (mV)
      - extracted core
      - at most 10 mV
-     - 149
-     - 126.5
-     - 199.9
-     - 69.76
-     - 226.6
+     - 145.9
+     - 126
+     - 171.5
+     - 73.41
+     - 226.2
    * - overload clamp leakage at 50 uA (uA)
      - schematic core blocks
      - at most 0.1 uA
-     - 7.426e-10
-     - 1.967e-06
+     - 7.433e-10
+     - 1.976e-06
      - 2.613e-17
-     - 2.547e-13
-     - 0.000432
+     - 2.556e-13
+     - 0.0004327
    * - tracking, step to last level change (us)
      - channel with track, extracted core
      - at most 20 us
-     - 6.748
+     - 6.749
+     - 6.745
+     - 6.445
      - 6.747
-     - 6.746
-     - 7.546
-     - 6.746
+     - 5.947
    * - tracking, baseline error after settling (mV)
      - channel with track, extracted core
      - at most 20 mV
-     - 3.786
-     - 3.098
-     - 3.358
-     - 0.9815
-     - 3.148
+     - 3.594
+     - 3.447
+     - 3.863
+     - 3.821
+     - 4.016
    * - tracking, level changes at constant dark current
      - channel with track, extracted core
      - at most 0
@@ -265,23 +273,29 @@ The five corners are those of the specification's lock: tt (1.8 V, 27 C), ss_hot
    * - tracking, kick at out from a strobe (mV)
      - channel with track, extracted core
      - at most 2 mV
-     - 1.355
-     - 1.354
-     - 1.417
-     - 1.792
+     - 1.357
+     - 1.338
+     - 1.414
+     - 1.822
      - 1.828
    * - tracking, net current through vref (uA)
      - channel with track, extracted core
      - at most 0.1 uA
-     - 9.361e-05
-     - 0.0002381
-     - 0.0001266
-     - 0.0003774
-     - 6.909e-05
+     - 8.228e-05
+     - 0.0001736
+     - 8.591e-05
+     - 0.0003452
+     - 0.0001473
 
-Transient runs are noiseless, so the noise at the decision is estimated. At ff_hot_high, the corner of the largest step (16.6 mV near the calibrated code, model bench in CI), the residual after the half cell lies between -7.7 and 9.0 mV, three times the 1.34 mV output noise is 4.0 mV, and the mismatch run's worst error there (which holds quantisation, comparator offset and DAC steps together) is 9.8 mV. The plain sum of the last two stays under the 20 mV limit.
+Transient runs are noiseless, so the noise at the decision is estimated. At ff_hot_high, the corner of the largest step (16.6 mV near the calibrated code, model bench in CI), the residual after the half cell lies between -7.7 and 8.9 mV, three times the 1.34 mV output noise is 4.0 mV, and the mismatch run's worst error there (which holds quantisation, comparator offset and DAC steps together) is 12.0 mV. The plain sum of the last two stays under the 20 mV limit.
 
-The rise row holds a 20 uA pulse. A small pulse is slower: 1 uA rises in 9.9 ns at tt and 17.4 ns at ss_cold_low on the extracted core (a copy of the pulse bench, ``signoff sim`` on commit 4aea996), because the post-amplifier's loop gain is only 8 to 11 and its gain sags between 1 and 20 MHz. This is open for the next cut (design review, finding 27).
+Both supply rows are the current of the vdd pin alone. They count neither the 20 uA reference, which a chip must make as well, nor any current of the search logic, which runs in d_cosim and draws none, because no bench simulates its gates. The first holds the reset code with a strobe on every cycle and the dead band on. The second averages from 200 ns after ``done`` to the pulse of the channel bench, at the code that the search picks, and reads 1.146 to 1.147 mA over 0, 1, 2.5, 4 and 5 uA of dark current (CI).
+
+The start-up row follows a 1 us supply ramp with ``en`` at its 90 % point. After a 200 ns ramp with ``en`` held low, ``out`` comes within 10 mV of its untrimmed level and stays there 624 to 1018 ns after the ramp's end over 0 to 5 uA of dark current, and up to 1018 ns at ff_hot_high is beyond the 1000 ns of the start-up row (a copy of the channel bench, ``signoff sim`` at the five corners on commit b9a1b0a).
+
+The rise and overshoot rows hold with the comparator and 1 pF of routing on ``out``. With the comparator alone the 20 uA rise fails 12 ns at ss_hot_low (13.43 ns, a copy of the pulse bench on commit b9a1b0a), because the rise leans on the peaking that the 1 pF adds to the post-amplifier's loop.
+
+The rise row holds a 20 uA pulse. A small pulse is slower: 1 uA rises in 10.3 ns at tt and 19.2 ns at ss_cold_low on the extracted core (a copy of the pulse bench, ``signoff sim`` on commit b9a1b0a), because the post-amplifier's loop gain is only 8 to 11 and its gain sags between 1 and 20 MHz. This is open for the next cut (design review, finding 27).
 
 Supply rejection
 ----------------
@@ -303,7 +317,7 @@ A ripple on the supply reaches ``out`` at a tenth of its size at 1 MHz and at ab
 Trim coverage
 -------------
 
-The untrimmed baseline (at the reset code 100000), its spread over the mismatch run, the trim range and the final codes (CI, 16 mismatch samples at tt, ss_cold_low and ff_hot_high, as the specification's mismatch rows run). The step is the one near the calibrated code, the dac's fitted step times the core's slope (model bench, CI), because the trim range is clipped at the low codes where the post-amplifier runs out of input range. The margin to each end is the worst sample's distance in codes divided by the spread in codes, which is the untrimmed spread over the step or the spread of the final codes where that is wider. At ss_cold_low the untrimmed level lies below the post-amplifier's input range, so its spread reads small there and the spread of the final codes is used. The table is printed by ``make results`` (scripts/trim_table.py).
+The untrimmed baseline (at the reset code 100000), its spread over the mismatch run, the trim range and the final codes (CI with exactly 20 uA into ``iref``, 16 mismatch samples at tt, ss_cold_low and ff_hot_high, as the specification's mismatch rows run). The step is the one near the calibrated code, the dac's fitted step times the core's slope (model bench, CI), because the trim range is clipped at the low codes where the post-amplifier runs out of input range. The margin to each end is the worst sample's distance in codes divided by the spread in codes, which is the untrimmed spread over the step or the spread of the final codes where that is wider. At ss_cold_low the untrimmed level lies below the post-amplifier's input range, so its spread reads small there and the spread of the final codes is used. The table is printed by ``make results`` (scripts/trim_table.py).
 
 .. list-table::
    :header-rows: 1
@@ -321,21 +335,21 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
      - Margin to 63
    * - ff_cold_low
      - 0 uA
-     - -140.3
+     - -143.1
      - no mismatch run
-     - 443
-     - 11.16
-     - 44.5
+     - 439
+     - 11.12
+     - 45.5
      -
      -
      -
      -
    * - ff_cold_low
      - 5 uA
-     - -99.6
+     - -102.6
      - no mismatch run
-     - 443
-     - 11.16
+     - 439
+     - 11.12
      - 41.5
      -
      -
@@ -343,54 +357,54 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
      -
    * - ff_hot_high
      - 0 uA
-     - 271.9
-     - 15.5
+     - 270.8
+     - 13.3
      - 870
-     - 16.65
+     - 16.63
      - 15.5
-     - 14.5 to 17.5
-     - 0.93
-     - 15.6
-     - 49.0
+     - 14.5 to 16.5
+     - 0.80
+     - 18.1
+     - 58.2
    * - ff_hot_high
      - 5 uA
-     - 335.8
-     - 15.9
+     - 334.7
+     - 13.7
      - 870
-     - 16.65
+     - 16.63
      - 11.5
      - 10.5 to 13.5
-     - 0.96
-     - 11.0
-     - 51.7
+     - 0.83
+     - 12.7
+     - 59.9
    * - ss_cold_low
      - 0 uA
-     - -138.3
-     - 6.3
-     - 309
-     - 10.52
+     - -139.1
+     - 6.4
+     - 306
+     - 10.50
      - 49.5
-     - 47.5 to 51.5
-     - 1.11
-     - 42.8
-     - 10.4
+     - 46.5 to 51.5
+     - 1.24
+     - 37.6
+     - 9.3
    * - ss_cold_low
      - 5 uA
-     - -118.8
+     - -120.1
      - 8.0
-     - 309
-     - 10.52
+     - 306
+     - 10.50
      - 45.5
      - 43.5 to 47.5
-     - 1.35
-     - 32.2
-     - 11.5
+     - 0.97
+     - 45.0
+     - 16.0
    * - ss_hot_low
      - 0 uA
-     - -110.8
+     - -113.0
      - no mismatch run
-     - 539
-     - 11.88
+     - 536
+     - 11.85
      - 41.5
      -
      -
@@ -398,10 +412,10 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
      -
    * - ss_hot_low
      - 5 uA
-     - -66.9
+     - -69.2
      - no mismatch run
-     - 539
-     - 11.88
+     - 536
+     - 11.85
      - 37.5
      -
      -
@@ -409,31 +423,31 @@ The untrimmed baseline (at the reset code 100000), its spread over the mismatch 
      -
    * - tt
      - 0 uA
+     - 10.4
      - 12.0
-     - 13.4
-     - 681
-     - 13.41
+     - 679
+     - 13.39
      - 31.5
-     - 29.5 to 33.5
-     - 1.08
-     - 27.4
-     - 27.4
+     - 29.5 to 32.5
+     - 0.90
+     - 32.9
+     - 34.0
    * - tt
      - 5 uA
-     - 64.2
-     - 13.8
-     - 681
-     - 13.41
+     - 62.5
+     - 12.4
+     - 679
+     - 13.39
      - 27.5
-     - 25.5 to 29.5
-     - 1.11
-     - 23.0
-     - 30.2
+     - 25.5 to 28.5
+     - 0.92
+     - 27.6
+     - 37.3
 
 Linearity
 ---------
 
-At tt the output stays within 0.54 % of linear up to 50 uA (CI, schematic core blocks, as the specification states this row on the schematic). The linearity bench also prints every signal-path device's margin above its vdsat with 20 uA held at the input. The least margin is 67 mV at the five corners (the Ip source at ss_hot_low, ``signoff sim`` of the linearity bench at the five corners on commit 8aed547) and 67 mV at the crossings (the Ip cascode at ss, 1.62 V, 125 C, high passives; doc/crossings.rst).
+At tt the output stays within 0.54 % of linear up to 50 uA (CI, schematic core blocks, as the specification states this row on the schematic). The linearity bench also prints every signal-path device's margin above its vdsat with 20 uA held at the input. The least margin is 67 mV at the five corners (the Ip source at ss_hot_low, ``signoff sim`` of the linearity bench at the five corners on commit b9a1b0a) and 66 mV at the crossings (the Ip cascode at ss, 1.62 V, 125 C, high passives; ``make crossings`` on commit b9a1b0a, doc/crossings.rst).
 
 Model
 -----
@@ -460,51 +474,51 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
    * - tz (kOhm)
      - 10.437
      - 9.105
-     - 8.224
-     - 8.816
+     - 8.225
+     - 8.815
      - 12.893
    * - fn (MHz)
      - 53.0
-     - 48.3
-     - 58.6
-     - 66.2
+     - 48.2
+     - 58.4
+     - 66.0
      - 44.3
    * - zeta
      - 0.527
      - 0.533
-     - 0.522
+     - 0.521
      - 0.494
      - 0.503
    * - fp (MHz)
      - 26.8
      - 19.7
-     - 16.5
+     - 16.6
      - 32.4
      - 32.3
    * - swing (V)
      - 0.627
      - 0.423
-     - 0.438
-     - 0.702
-     - 0.625
+     - 0.437
+     - 0.700
+     - 0.624
    * - offset (V)
-     - 0.6816
-     - 0.6049
-     - 0.5833
-     - 0.5960
-     - 0.8378
+     - 0.6806
+     - 0.6036
+     - 0.5821
+     - 0.5942
+     - 0.8371
    * - step (mV)
-     - 13.41
-     - 11.88
-     - 10.52
-     - 11.16
-     - 16.65
+     - 13.39
+     - 11.85
+     - 10.50
+     - 11.12
+     - 16.63
    * - half_step (mV)
-     - 7.14
-     - 6.13
-     - 5.53
-     - 6.13
-     - 8.95
+     - 7.12
+     - 6.11
+     - 5.51
+     - 6.11
+     - 8.94
    * - white (nV/rtHz)
      - 161
      - 173
@@ -512,28 +526,28 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
      - 129
      - 215
    * - flicker (V^2)
-     - 5.27e-10
-     - 4.24e-10
-     - 4.07e-10
-     - 4.78e-10
-     - 6.29e-10
+     - 5.25e-10
+     - 4.22e-10
+     - 4.05e-10
+     - 4.75e-10
+     - 6.28e-10
    * - noise, core / model (mV)
-     - 0.955 / 0.955
-     - 0.896 / 0.895
-     - 0.606 / 0.605
-     - 0.862 / 0.861
+     - 0.955 / 0.954
+     - 0.895 / 0.895
+     - 0.606 / 0.606
+     - 0.861 / 0.861
      - 1.340 / 1.338
    * - tz at 1 MHz, channel / model (dBohm)
      - 80.27 / 80.37
      - 79.06 / 79.18
-     - 78.23 / 78.29
-     - 78.81 / 78.90
+     - 78.22 / 78.29
+     - 78.80 / 78.90
      - 82.11 / 82.21
    * - error (dB)
-     - 0.093
-     - 0.117
-     - 0.053
      - 0.096
+     - 0.120
+     - 0.066
+     - 0.101
      - 0.093
    * - calibrated code, channel / model
      - 31 / 31
@@ -542,9 +556,9 @@ The fitted parameters at the five corners (model bench, CI). The noise figures a
      - 45 / 45
      - 15 / 15
 
-The model holds the transimpedance at 1 MHz within 0.12 dB of the channel at every corner, against the 1 dB allowed. It follows the core's small-signal response, so its pulse rises in 10.5 ns at tt and 19.5 ns at ss_cold_low, where the extracted core's 20 uA pulse rises in 8.6 and 9.7 ns (design review, finding 27). The fitted post-amplifier pole (17 to 33 MHz) stands for that slow part of the response, and the fit's excess delay of 1.0 to 1.9 ns is left out of the model. The output limit is the core's DC clipping, so a pulse that passes swing is limited at once, with no recovery time. The model has none of the overload behaviour: the rise of ``in`` once M1 cuts off (up to 196 mV after 1 mA), the collapse of the booster and its return buffer, the saturation of ``tia_out`` and the post-amplifier, the dip after the return and its 50 to 130 ns recovery, and the clamp's leakage. It must not stand in for a strong return.
+The model holds the transimpedance at 1 MHz within 0.12 dB of the channel at every corner, against the 1 dB allowed. It follows the core's small-signal response, so its pulse rises in 10.8 ns at tt and 20.5 ns at ss_cold_low (``make records`` on commit b9a1b0a), where the extracted core's 20 uA pulse rises in 8.7 and 10.2 ns (CI; design review, finding 27). The fitted post-amplifier pole (17 to 32 MHz) stands for that slow part of the response, and the fit's excess delay of 1.0 to 1.9 ns is left out of the model. The output limit is the core's DC clipping, so a pulse that passes swing is limited at once, with no recovery time. The model has none of the overload behaviour: the rise of ``in`` once M1 cuts off (up to 196 mV after 1 mA, design notes, in runs with 19.1 uA in ``iref``), the collapse of the booster and its return buffer, the saturation of ``tia_out`` and the post-amplifier, the dip after the return and its 50 to 130 ns recovery, and the clamp's leakage. It must not stand in for a strong return.
 
-``make records`` runs the model at the five corners for the records too long for CI: the linearity from 1 to 100 uA (within 0.32 % up to 50 uA at tt, with the knee between 45 and 80 uA over the corners), the output noise spectrum from 1 kHz to 1 GHz (0.59 to 1.33 mV from 1 kHz to 500 MHz, and at most 1 uV more up to 1 GHz), and a calibration for every code (196 cases a corner, no failure, residual -4.4 to 5.6 mV). doc/records.rst keeps them, on commit 1166217.
+``make records`` runs the model at the five corners for the records too long for CI: the linearity from 1 to 100 uA (within 0.32 % up to 50 uA at tt, with the knee between 45 and 80 uA over the corners), the output noise spectrum from 1 kHz to 1 GHz (0.61 to 1.34 mV from 1 kHz to 500 MHz, and at most 1 uV more up to 1 GHz), and a calibration for every code (196 cases a corner, no failure, residual -4.4 to 5.6 mV). doc/records.rst keeps them, on commit b9a1b0a.
 
 Search logic
 ------------
@@ -559,7 +573,7 @@ The search is rtl/sar_search.sv, one always_ff block with an asynchronous reset,
      - Result
    * - logic bench
      - the logic in d_cosim around the model with the typical fit, a behavioural decision for the comparator, 64 calibrations that need each code from 0 to 63 once, four beyond the ends, and the four sequences above (one-cycle en, en dropped, a second edge, rst_n mid-search); every cycle of each case is checked against the code that the model's baseline predicts, strobe and done
-     - 64 codes, 0 failures in 72 calibrations and 10 tracking cases (``signoff sim`` of the logic bench on the tree of commit c8dce08)
+     - 64 codes, 0 failures in 72 calibrations and 10 tracking cases
    * - reset test
      - Icarus, with en and cmp floating and the clock unknown; every output bit checked for x or z after rst_n falls and after four clock edges
      - 0 unknown outputs
@@ -572,7 +586,7 @@ The kit has no Liberty at 125 C or 1.62 V, so the flow's slow corner is ss at 10
 Layout
 ------
 
-The core is 277 x 304.9 um (84,458 um2), drawn by layout/core.py (``make layout``), and passes DRC in KLayout and Magic and LVS in netgen (CI, signoff/core.toml). The overload clamp and the return buffer's own bias diode close the TIA's rows. The picture (commit 5dd39c1) names the three blocks.
+The core is 277 x 304.9 um (84,458 um2), drawn by layout/core.py (``make layout``), and passes DRC in KLayout and Magic and LVS in netgen (CI, signoff/core.toml). The overload clamp and the return buffer's own bias diode close the TIA's rows. The picture (commit 2f38531) names the three blocks.
 
 .. image:: img/core_layout.png
 

@@ -27,7 +27,7 @@ Findings of the first round
      - serious
      - booster DC from a PMOS source, R2 carries no DC
      - stability at every corner, supply (CI)
-     - holds. zeta 0.56 to 0.78 at the five corners, 1.146 mA at tt
+     - holds. zeta 0.55 to 0.80 at the five corners, 1.152 mA at tt (CI)
    * - 3
      - an open-loop post-amplifier leaves the baseline out of trim range at ff, 1.62 V, 125 C and pins the code at ss_cold with 5 uA
      - serious
@@ -69,7 +69,7 @@ Findings of the first round
      - minor
      - as finding 2
      - supply (CI)
-     - holds. 1.146 mA at tt with the booster at 390 uA
+     - holds. 1.152 mA at tt with the booster at 390 uA (CI)
    * - 10
      - dark current and the pulse peak raise u, so zeta falls near 0.45 at ss_cold
      - minor
@@ -163,7 +163,7 @@ Findings of the review of the first landed channel
      - serious
      - the collapse at ss_cold_low is the output's, clipped by the post-amplifier's input range at low codes, and the untrimmed level sits 20 % low there (design notes). The DAC unit is now 1.35 uA (85 uA of range) and Ip is re-centred; returning RL to a buffered level was set aside for the supply budget
      - channel mismatch rows at tt, ss_cold_low and ff_hot_high (CI); trim table in the datasheet
-     - holds. Every mismatch sample keeps at least 12.0 sigma from both ends (the datasheet's trim table, which takes the step near the code from the model bench; 11.6 was the same run's margin with the average step) (ss_cold_low with 5 uA ends at 48.5 at worst, ff_hot_high with 5 uA at 11.5; trim table in the datasheet), and the baseline error over the mismatch run is at most 10.2 mV (CI)
+     - holds. Every mismatch sample keeps at least 9.3 sigma from both ends (the datasheet's trim table, which takes the step near the code from the model bench; ss_cold_low with 0 uA ends at 51.5 at worst, ff_hot_high with 5 uA at 10.5), and the baseline error over the mismatch run is at most 12.0 mV (CI)
    * - 21
      - output noise 1.725 mV at ff_hot_high
      - serious
@@ -181,7 +181,7 @@ Findings of the review of the first landed channel
      - serious
      - vref 1.15 to 1.1 V, Ip cascode wider and given more of the Ip stack, nbias sinks twice as wide, tail and pair wider, input-side folded source 8 % wider
      - linearity bench margins at every corner (CI) and at the crossings
-     - holds. Every signal-path device keeps at least 67 mV above its vdsat at the 20 uA peak over the five corners and the crossings (the Ip source at ss_hot_low and the Ip cascode at ss_hot_high; ``signoff sim`` of the linearity bench and ``make crossings`` on commit 8aed547); the linearity at tt is 0.52 % up to 50 uA (CI)
+     - holds. Every signal-path device keeps at least 67 mV above its vdsat at the 20 uA peak over the five corners and at least 66 mV at the crossings (the Ip source at ss_hot_low and the Ip cascode at ss_hot_high; ``signoff sim`` of the linearity bench and ``make crossings`` on commit b9a1b0a); the linearity at tt is 0.54 % up to 50 uA (CI)
    * - 24
      - rise 11.06 ns at ss_hot_low before extraction
      - serious
@@ -221,7 +221,7 @@ The model bench fits the core's small-signal response at every corner, and these
      - serious
      - none in this cut. The next cut should raise the post-amplifier's loop gain (folded sources long or cascoded, so that RD sets the load) and lower the capacitance on tia_out (the Ip source and cascode, 372 and 110 um wide)
      - a copy of the pulse bench with a 1 uA pulse (``signoff sim`` at tt and ss_cold_low on commit 4aea996, outside CI); the model's pulse record (doc/records.rst); AC of the model bench's core deck, tia_out and out against tia_out, at the five corners
-     - open. No row fails, because the specification states the rise for a 20 uA pulse, and the model (fitted to the small-signal response) rises in 10.5 ns at tt and 19.5 ns at ss_cold_low
+     - open. No row fails, because the specification states the rise for a 20 uA pulse, and the model (fitted to the small-signal response) rises in 10.8 ns at tt and 20.5 ns at ss_cold_low (``make records`` on commit b9a1b0a). A 1 uA pulse on the extracted core rises in 10.3 ns at tt and 19.2 ns at ss_cold_low (the same copy of the pulse bench on commit b9a1b0a)
    * - 28
      - the dac's comments gave the first cut's 0.92 uA unit; the fit reads 1.27 to 1.30 uA, and the half cell gives 0.53 LSB rather than 0.5
      - minor
@@ -316,3 +316,31 @@ These findings come from reading the landed channel (commit 84e297a) for what a 
      - track raised only in the quiet part of each shot period; strobe_kick at most 2 mV; a rising en always starts a full search
      - strobe_kick, logic bench, CI time
      - done. track is raised only in the quiet part of each shot period (datasheet, ports and tracking), a rising en starts a full search, and the strobe kick at out is at most 1.83 mV at the five corners (strobe_kick, CI on commit 5dd39c1). CI printed 16.8 min of wall time and 90.0 core-minutes of CPU with the new benches
+
+Findings from the datasheet's conditions
+----------------------------------------
+
+These findings come from running the channel under the conditions that the datasheet states. They were not part of a review round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 20 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+     - State
+   * - 49
+     - with exactly 20 uA into iref the channel drew 1.2002 mA at tt
+     - minor
+     - reference diode sized for 20 uA, benches without the shunt
+     - supply_current_trimmed at tt
+     - done. 1.147 mA at worst (CI)
+   * - 50
+     - the datasheet overstated the output load and left out the start-up ramp and what the supply current counts
+     - minor
+     - none, the documents state each condition
+     - the datasheet and README
+     - done

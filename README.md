@@ -74,7 +74,7 @@ The core is 277 x 304.9 um (84,458 um2), drawn by `make layout` and shown by scr
 
 Each cell gives the row's worst point at that corner (dark current 0 and 5 uA where the row names both). The source column says what was simulated. "Channel, extracted core" is the whole channel with the core as Magic extracts it and the dac, comparator and kit buffers as schematic, with the search logic in d_cosim. Where a cell holds two figures, they are the extracted core and the model, in that order. Every bench feeds exactly 20 uA into `iref` from a current source and loads `out` with the comparator and 1 pF of routing. Both supply rows are the current of the vdd pin alone: they count neither the 20 uA reference, which a chip must also make, nor any current of the search logic, which runs in d_cosim and draws none, because no bench simulates its gates. supply_current holds the reset code with a strobe on every cycle, and supply_current_trimmed the code that the search picks at 0, 1, 2.5, 4 and 5 uA of dark current. The startup row follows a 1 us supply ramp, from its 90 % point until `out` stays within 5 mV of its level at the first strobe. The linearity row is stated on the schematic by the specification, and its bench instantiates the core's schematic blocks. The mismatch rows run 16 samples at tt, ss_cold_low and ff_hot_high, and "not held here" marks a corner where a row is not stated. model_dac_line, supply_current_trimmed, the supply_gain rows and the tracking and overload rows are the project's own (signoff/towpath.toml). model_dac_line holds the dac to the straight baseline that the model assumes, the tracking rows come from the tracking bench and the overload rows from the overload benches (doc/datasheet.rst).
 
-Run: `bash .ci/run` with an empty HOME on a clean clone of main at commit 2f38531, beside a copy of shared, on 2026-12-25. It ended SIGNOFF OPEN for towpath (spec 30 of 32 items, the two open ones being overload_recovery and overload_departure, both listed in signoff/pending; faults 5 of 5 caught) and SIGNOFF PASS for core, and printed 23.1 min of wall time and 128.0 core-minutes of CPU on 8 cores. The core's own row (signoff/core.toml) is 80.31, 79.12, 78.24, 78.86 and 82.14 dBohm at the five corners in that order. The model figures are the model bench's, in the same CI run. The table is printed by `make results` (scripts/results_table.py). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
+Run: `bash .ci/run` with an empty HOME on a clean clone of main at commit 2f38531, beside a copy of shared, on 2026-12-25. It ended SIGNOFF OPEN for towpath (spec 30 of 32 items, the two open ones being overload_recovery and overload_departure, both listed in signoff/pending; faults 5 of 5 caught) and SIGNOFF PASS for core, and printed 23.1 min of wall time and 128.0 core-minutes of CPU on 8 cores. The same command on a clean clone of commit 87ce7a5, which changes only documents, plots and a plot deck, gave spec/values.csv identical line for line and printed 17.7 min and 96.4 core-minutes, so the CPU time of the same work moved by a third between the two runs on this machine. The core's own row (signoff/core.toml) is 80.31, 79.12, 78.24, 78.86 and 82.14 dBohm at the five corners in that order. The model figures are the model bench's, in the same CI run. The table is printed by `make results` (scripts/results_table.py). signoff itself calls every row of that run "met on the schematic", because the dac and comparator are schematic, although it simulates the core's extraction (signoff/pending, netlist_label).
 
 A small pulse is slower than the 20 uA pulse that the rise row holds: 1 uA rises in 10.3 ns at tt and 19.2 ns at ss_cold_low on the extracted core (a copy of the pulse bench, `signoff sim` on commit b9a1b0a), because the post-amplifier's loop gain is only 8 to 11 (doc/design_review.rst, finding 27, open for the next cut).
 

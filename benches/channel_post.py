@@ -50,16 +50,14 @@ def main():
     if not pulses:
         raise MeasureError("no input pulse after done")
     pulse = pulses[0]
-    if pulse.onset - BASELINE_SPAN < done:
-        raise MeasureError(f"less than {BASELINE_SPAN * 1e9:g} ns between done and the pulse")
+    # The baseline and the supply current are both read between done and the pulse
+    if pulse.onset - done < SUPPLY_SETTLE + BASELINE_SPAN:
+        raise MeasureError(f"less than {(SUPPLY_SETTLE + BASELINE_SPAN) * 1e9:g} ns between done and the pulse")
     offset = mean_over(t, [o - r for o, r in zip(out, vref)], pulse.onset - BASELINE_SPAN, pulse.onset)
     final_code, final_half = divmod(level_at(waveform, pulse.onset, logic), 2)
 
     # Supply current at the calibrated code, up to the pulse
-    supply_from = done + SUPPLY_SETTLE
-    if supply_from + BASELINE_SPAN > pulse.onset:
-        raise MeasureError(f"less than {(SUPPLY_SETTLE + BASELINE_SPAN) * 1e9:g} ns between done and the pulse")
-    supply_current = -mean_over(t, waveform["i(vdd)"], supply_from, pulse.onset)
+    supply_current = -mean_over(t, waveform["i(vdd)"], done + SUPPLY_SETTLE, pulse.onset)
 
     # Pulse transimpedance
     step = step_response(t, out, current, pulse, baseline_span=BASELINE_SPAN)
